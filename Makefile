@@ -1,0 +1,56 @@
+# Kunzite-SRAM
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/kunzite.toml
+BENCH ?= access
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+STAMP := build/.setup
+
+.PHONY: all typical test unit netlists check-generated bench gmid signoff pending clean
+
+all: typical
+
+# Install the Python packages that the scripts and tests import
+$(STAMP): requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+# Regenerate the netlists and bench stimulus from their generators
+netlists: $(STAMP)
+	$(PYTHON) scripts/netlists.py
+	$(PYTHON) benches/stimulus.py
+
+# Fail where a committed generated file differs from what its generator writes now
+check-generated: netlists
+	@git diff --quiet -- cells/array.sp cells/kunzite_sram.sp cells/kunzite_sram_split.sp tests/cases || \
+	  { git diff --stat -- cells tests/cases; echo "generated files are stale: commit what the generators wrote"; exit 1; }
+
+# Whole macro at typical: the short access bench
+typical: netlists
+	signoff sim $(CONFIG) access --corner tt -j $(JOBS)
+
+# One bench at one corner: make bench BENCH=column CORNER=ss_cold
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
+
+unit: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
+
+# What CI runs
+test: check-generated unit pending signoff
+
+gmid: $(STAMP)
+	$(PYTHON) scripts/gmid.py
+
+clean:
+	rm -rf build

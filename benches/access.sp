@@ -1,0 +1,39 @@
+Kunzite-SRAM access-time bench
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/kunzite_sram.sp
+.param vdd=0.5 vddh=1.2 tclk=1u
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* macro with the 10 fF pin loads
+xdut clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 oe q0 q1 q2 q3 vdd vddh 0 kunzite_sram
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+
+* pins and cell contents: writes, then reads that flip Q
+.include ../tests/cases/access_stimulus.sp
+
+* conditions for the readout
+.meas tran tclk_s param='tclk'
+.meas tran vdd_v param='vdd'
+.meas tran vddh_v param='vddh'
+
+.tran 10n {stop_time} uic
+.save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.ql0) v(xdut.mx0)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access_waves.txt v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.ql0) v(xdut.mx0)
+* Quit here, since batch mode would otherwise run the analysis again
+quit
+.endc
+.end

@@ -1,0 +1,42 @@
+Kunzite-SRAM whole-array bench
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/kunzite_sram.sp
+.param vdd=0.5 vddh=1.2 tclk=1u
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* macro with the 10 fF pin loads
+xdut clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 oe q0 q1 q2 q3 vdd vddh 0 kunzite_sram
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+
+* pins, cell contents and end-state measures
+.include ../tests/cases/array_stimulus.sp
+
+* conditions for the readout
+.meas tran tclk_s param='tclk'
+.meas tran vdd_v param='vdd'
+.meas tran vddh_v param='vddh'
+
+* Interpolated output keeps the 256 saved storage nodes small.
+.option interp
+.tran 20n {stop_time} uic
+
+.save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wcs0) v(xdut.wcs1) v(xdut.wcs2) v(xdut.wcs3)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata array_waves.txt v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wcs0) v(xdut.wcs1) v(xdut.wcs2) v(xdut.wcs3)
+* Quit here, since batch mode would otherwise run the analysis again
+quit
+.endc
+.end

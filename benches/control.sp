@@ -1,0 +1,162 @@
+* Control phase sequence
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/control.sp
+.param vdd=0.5 vddh=1.2
+
+* supplies
+vvdd VDD 0 {vdd}
+vvddh VDDH 0 {vddh}
+
+* Cycles of 1 us, rising edges at 0.5 us + k us: idle, read 5, read 10, write 4, write 6 (same row),
+* read 6, idle. Inputs are launched at the falling edge before their cycle.
+vclk sclk 0 pulse(0 {vddh} 0.5u 2n 2n 0.498u 1u)
+xbclk CLK sclk VDDH 0 sg13g2_buf_1
+ven sen 0 pwl(0 0 1u 0 1.002u {vddh} 6u {vddh} 6.002u 0)
+xben EN sen VDDH 0 sg13g2_buf_1
+vwe swe 0 pwl(0 0 3u 0 3.002u {vddh} 5u {vddh} 5.002u 0)
+xbwe WE swe VDDH 0 sg13g2_buf_1
+va0 sa0 0 pwl(0 0 1u 0 1.002u {vddh} 2u {vddh} 2.002u 0)
+xba0 A0 sa0 VDDH 0 sg13g2_buf_1
+va1 sa1 0 pwl(0 0 2u 0 2.002u {vddh} 3u {vddh} 3.002u 0 4u 0 4.002u {vddh})
+xba1 A1 sa1 VDDH 0 sg13g2_buf_1
+va2 sa2 0 pwl(0 0 1u 0 1.002u {vddh} 2u {vddh} 2.002u 0 3u 0 3.002u {vddh})
+xba2 A2 sa2 VDDH 0 sg13g2_buf_1
+va3 sa3 0 pwl(0 0 2u 0 2.002u {vddh} 3u {vddh} 3.002u 0)
+xba3 A3 sa3 VDDH 0 sg13g2_buf_1
+va4 sa4 0 dc 0
+xba4 A4 sa4 VDDH 0 sg13g2_buf_1
+va5 sa5 0 dc 0
+xba5 A5 sa5 VDDH 0 sg13g2_buf_1
+vd0 sd0 0 pwl(0 0 3u 0 3.002u {vddh} 4u {vddh} 4.002u 0)
+xbd0 D0 sd0 VDDH 0 sg13g2_buf_1
+vd1 sd1 0 pwl(0 0 4u 0 4.002u {vddh} 5u {vddh} 5.002u 0)
+xbd1 D1 sd1 VDDH 0 sg13g2_buf_1
+vd2 sd2 0 pwl(0 0 3u 0 3.002u {vddh} 4u {vddh} 4.002u 0)
+xbd2 D2 sd2 VDDH 0 sg13g2_buf_1
+vd3 sd3 0 pwl(0 0 4u 0 4.002u {vddh} 5u {vddh} 5.002u 0)
+xbd3 D3 sd3 VDDH 0 sg13g2_buf_1
+
+xdut CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
++ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD 0 control
+
+* Report completion from SAE through VDD buffers, the last group one buffer later than the rest
+xdone0 DONE0 SAE VDD 0 sg13g2_buf_1
+xdone1 DONE1 SAE VDD 0 sg13g2_buf_1
+xdone2 DONE2 SAE VDD 0 sg13g2_buf_1
+xdone3a done3a SAE VDD 0 sg13g2_buf_1
+xdone3 DONE3 done3a VDD 0 sg13g2_buf_1
+
+* Load each output with the gates it drives: lumped widths of the same device kinds
+* SAE: 16 sense footers, 4 output latches
+xlsae1 0 SAE 0 0 sg13_lv_nmos w=4.8u l=0.18u
+xlsae2 0 SAE 0 0 sg13_lv_nmos w=2.4u l=0.18u
+xlsae3 VDD SAE VDD VDD sg13_lv_pmos w=2.4u l=0.35u
+* PRE_B: 16 precharge blocks of three PMOS
+xlpre VDD PRE_B VDD VDD sg13_lv_pmos w=40u l=0.25u
+* RDEN: 16 VGND legs, 16 RWL drivers
+xlrd1 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
+xlrd2 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.25u
+xlrd3 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xlrd4 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.35u
+* WREN: 16 WWL drivers, 4 column-select drivers, 4 write drivers
+xlwr1 0 WREN 0 0 sg13_lv_nmos w=7.4u l=0.13u
+xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=7.4u l=0.35u
+xlwr3 0 WREN 0 0 sg13_lv_nmos w=2.4u l=0.25u
+* SEL: 8 mux4 select inputs each
+xls01 0 SEL0 0 0 sg13_lv_nmos w=15.4u l=0.13u
+xls02 VDD SEL0 VDD VDD sg13_lv_pmos w=24u l=0.13u
+xls11 0 SEL1 0 0 sg13_lv_nmos w=10.2u l=0.13u
+xls12 VDD SEL1 VDD VDD sg13_lv_pmos w=16u l=0.13u
+* AL: three decoder inputs each
+xlal0n 0 AL0 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal0p VDD AL0 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+xlal1n 0 AL1 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal1p VDD AL1 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+xlal2n 0 AL2 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal2p VDD AL2 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+xlal3n 0 AL3 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal3p VDD AL3 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+xlal4n 0 AL4 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal4p VDD AL4 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+xlal5n 0 AL5 0 0 sg13_lv_nmos w=2.22u l=0.13u
+xlal5p VDD AL5 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+* DL: one write driver each
+xldl0n 0 DL0 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xldl0p VDD DL0 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
+xldl1n 0 DL1 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xldl1p VDD DL1 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
+xldl2n 0 DL2 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xldl2p VDD DL2 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
+xldl3n 0 DL3 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xldl3p VDD DL3 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
+
+.control
+save v(CLK) v(SAE) v(RDEN) v(WREN) v(VDD)
+tran 0.5n 7.5u 0 2n
+meas tran vsupply find v(VDD) at=0.1u
+meas tran vclock find v(CLK) at=1.9u
+let half = vsupply/2
+let clockhalf = vclock/2
+
+* fire delay from the CLK pin and width of the first read's SAE pulse
+let sae_delay = 1e6
+let sae_width = 1e6
+meas tran sae_delay trig v(CLK) val=$&clockhalf fall=2 targ v(SAE) val=$&half rise=1 td=1.5u
+meas tran sae_width trig v(SAE) val=$&half rise=1 td=1.5u targ v(SAE) val=$&half fall=1 td=1.5u
+let sae_delay_ns = sae_delay*1e9
+let sae_width_ns = sae_width*1e9
+
+* peaks of RDEN and WREN while CLK is low, from 100 ns after each falling edge
+let rden_peak = 0
+let wren_peak = 0
+let k = 0
+while k < 7
+  let from = k*1u + 0.1u
+  let to = k*1u + 0.5u
+  meas tran rden_window max v(RDEN) from=$&from to=$&to
+  meas tran wren_window max v(WREN) from=$&from to=$&to
+  if rden_window > rden_peak
+    let rden_peak = rden_window
+  end
+  if wren_window > wren_peak
+    let wren_peak = wren_window
+  end
+  let k = k + 1
+end
+let rden_low_peak_mv = rden_peak*1e3
+let wren_low_peak_mv = wren_peak*1e3
+
+print sae_delay_ns sae_width_ns rden_low_peak_mv wren_low_peak_mv
+
+* count SAE rising crossings of VDD/2 on a uniform 0.5 ns grid, cycle by cycle
+let high = v(SAE) gt half
+linearize high
+let last = length(high) - 1
+let before = last - 1
+let rises = (high[1,$&last] gt 0.5) and (high[0,$&before] lt 0.5)
+let sae_pulses_min = 1e6
+let sae_pulses_max = 0
+let sae_pulses_other = 0
+let k = 0
+while k < 7
+  let first = (k + 0.5)*2000
+  let last = first + 1999
+  let window = rises[$&first,$&last]
+  let count = mean(window)*length(window)
+  if k = 1 | k = 2 | k = 5
+    if count < sae_pulses_min
+      let sae_pulses_min = count
+    end
+    if count > sae_pulses_max
+      let sae_pulses_max = count
+    end
+  else
+    let sae_pulses_other = sae_pulses_other + count
+  end
+  let k = k + 1
+end
+
+print sae_pulses_min sae_pulses_max sae_pulses_other
+.endc
+.end

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Figures of the whole-macro benches, read from what ngspice wrote in the run folder."""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ROWS, WORDS, BITS = 16, 4, 4
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def read_waves(path):
+    """{name: [values]} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ReadoutError(f"{path} holds no waveform")
+    names = [re.sub(r"^xdut\.", "", re.sub(r"^v\((.*)\)$", r"\1", name.lower())) for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise ReadoutError(f"{path}:{number} has {len(words)} values for {len(names)} names")
+        try:
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+        except ValueError:
+            raise ReadoutError(f"{path}:{number} is not numeric") from None
+    if names[0] != "time" or any(b < a for a, b in zip(columns["time"], columns["time"][1:])):
+        raise ReadoutError(f"{path}: the first column is not a rising time")
+    return columns
+
+
+def read_measures(path):
+    """{name: value} of the 'name = number' lines of an ngspice log; a failed measure has no value."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = MEASURE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                found[match[1].lower()] = math.nan
+    return found
+
+
+def value_at(times, values, moment):
+    """Linear interpolation inside the record; outside it is an error."""
+    if not times or moment < times[0] or moment > times[-1]:
+        raise ReadoutError(f"time {moment:.4g} s is outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (moment - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(times, values, level, start, stop):
+    """[(time, 'rise' or 'fall')] of every crossing of level between start and stop."""
+    found = []
+    for index in range(1, len(times)):
+        if times[index] < start or times[index - 1] > stop:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            moment = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+            if start <= moment <= stop:
+                found.append((moment, "rise" if after > before else "fall"))
+    return found
+
+
+def peak(times, values, start, stop):
+    chosen = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not chosen:
+        raise ReadoutError(f"no sample between {start:.4g} s and {stop:.4g} s")
+    return max(chosen)
+
+
+def load_expected(name):
+    path = Path(os.environ.get("KUNZITE_EXPECTED", ROOT / "tests" / "cases" / f"{name}_expected.json"))
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    expected = json.loads(path.read_text())
+    for key in ("cycles", "reads", "final"):
+        if key not in expected:
+            raise ReadoutError(f"{path} lacks {key}")
+    return expected
+
+
+def need(measures, name):
+    value = measures.get(name)
+    if value is None or not math.isfinite(value):
+        raise ReadoutError(f"the log has no value of {name}")
+    return value
+
+
+def read_errors(expected, waves, tclk, vddh):
+    """Bits of every read whose Q at the next falling edge differs from the data written."""
+    errors = 0
+    for read in expected["reads"]:
+        moment = read["sample_tclk"] * tclk
+        for bit in range(BITS):
+            level = value_at(waves["time"], waves[f"q{bit}"], moment)
+            errors += (level > vddh / 2) != bool((read["data"] >> bit) & 1)
+    return errors
+
+
+def disturbed_cells(expected, measures, vdd):
+    """Cells whose storage node Q at the end differs from what was written last."""
+    count = 0
+    for address, data in expected["final"].items():
+        row, word = divmod(int(address), WORDS)
+        for bit in range(BITS):
+            level = need(measures, f"state_{row}_{BITS * bit + word}")
+            count += (level > vdd / 2) != bool((data >> bit) & 1)
+    return count
+
+
+def wanted_lines(cycle_kind, address):
+    """The word lines and column selects that should rise in a cycle."""
+    if cycle_kind == "read":
+        return {f"rwl{address // WORDS}"}
+    if cycle_kind == "write":
+        return {f"wwl{address // WORDS}", f"wcs{address % WORDS}"}
+    return set()
+
+
+def stray_peak(expected, waves, tclk):
+    """Highest level, in V, that any word line or column select reaches in a cycle where it should stay low."""
+    lines = [name for name in waves if re.fullmatch(r"(rwl|wwl)\d+|wcs\d", name)]
+    if len(lines) != 2 * ROWS + WORDS:
+        raise ReadoutError(f"the record holds {len(lines)} of the {2 * ROWS + WORDS} word lines and column selects")
+    kinds = expected.get("kinds")
+    if kinds is None or len(kinds) != expected["cycles"]:
+        raise ReadoutError("the expected data lacks the kind of each cycle")
+    worst = 0.0
+    for cycle, (kind, address) in enumerate(kinds):
+        start, stop = (cycle + 0.5) * tclk, (cycle + 1.5) * tclk
+        stop = min(stop, waves["time"][-1])
+        for name in lines:
+            if name not in wanted_lines(kind, address):
+                worst = max(worst, peak(waves["time"], waves[name], start, stop))
+    return worst
+
+
+def array_figures(folder):
+    expected = load_expected("array")
+    measures = read_measures(folder / "run.log")
+    waves = read_waves(folder / "array_waves.txt")
+    tclk, vdd, vddh = need(measures, "tclk_s"), need(measures, "vdd_v"), need(measures, "vddh_v")
+    return {"errors": read_errors(expected, waves, tclk, vddh), "disturbed": disturbed_cells(expected, measures, vdd),
+            "stray_peak_mv": round(1000 * stray_peak(expected, waves, tclk), 2)}
+
+
+def read_windows(expected, tclk):
+    """(read, start, stop) for each read: from its falling edge to the next falling edge."""
+    return [(read, (read["cycle"] + 1) * tclk, read["sample_tclk"] * tclk) for read in expected["reads"]]
+
+
+def access_figures(folder):
+    """Access time, errors and the SAE pulse of every read."""
+    expected = load_expected("access")
+    measures = read_measures(folder / "run.log")
+    waves = read_waves(folder / "access_waves.txt")
+    tclk, vdd, vddh = need(measures, "tclk_s"), need(measures, "vdd_v"), need(measures, "vddh_v")
+    times = waves["time"]
+    slowest, pulses, margins = 0.0, [], []
+    for read, start, stop in read_windows(expected, tclk):
+        edges = [moment for moment, sense in crossings(times, waves["clk"], vddh / 2, start - 0.1 * tclk, stop) if sense == "fall"]
+        if not edges:
+            raise ReadoutError(f"CLK never falls after the read of cycle {read['cycle']}")
+        edge = edges[0]
+        for bit in range(BITS):
+            before = value_at(times, waves[f"q{bit}"], edge) > vddh / 2
+            wanted = bool((read["data"] >> bit) & 1)
+            if before == wanted:
+                continue
+            moves = [moment for moment, _ in crossings(times, waves[f"q{bit}"], vddh / 2, edge, stop)]
+            slowest = max(slowest, (moves[0] - edge) if moves else math.inf)
+        sense = crossings(times, waves["sae"], vdd / 2, edge - 0.05 * tclk, stop)
+        rises = [moment for moment, kind in sense if kind == "rise"]
+        falls = [moment for moment, kind in sense if kind == "fall"]
+        pulses.append(len(rises))
+        if rises and falls and falls[0] > rises[0]:
+            latch = [moment for moment, _ in crossings(times, waves["ql0"], vdd / 2, rises[0], stop)]
+            data = [moment for moment, _ in crossings(times, waves["mx0"], vdd / 2, rises[0] - 0.05 * tclk, stop)]
+            if latch and data:
+                margins.append((falls[0] - rises[0]) - (latch[0] - data[0]))
+    if slowest == 0.0:
+        raise ReadoutError("no read changed Q, so no access time was seen")
+    figures = {"access_ns": round(slowest * 1e9, 3) if math.isfinite(slowest) else 1e6,
+               "errors": read_errors(expected, waves, tclk, vddh),
+               "sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses)}
+    if margins:
+        figures["sae_margin_ns"] = round(min(margins) * 1e9, 3)
+    return figures
+
+
+FIGURES = {"array": array_figures, "access": access_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        sys.exit(f"usage: readout.py {'|'.join(FIGURES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = FIGURES[argv[1]](folder)
+    except ReadoutError as error:
+        sys.exit(f"readout: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

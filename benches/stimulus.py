@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Pin stimulus, initial states and expected data of the whole-macro benches."""
+
+import argparse
+import json
+import random
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ROWS, WORDS, BITS = 16, 4, 4
+INPUTS = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3", "A4", "A5", "D0", "D1", "D2", "D3", "OE"]
+# Launch after the falling edge, as the 1.2 V domain does
+LAUNCH = "10n"
+EDGE = "2n"
+
+
+def column(bit, word):
+    return BITS * bit + word
+
+
+def checkerboard(row, word, inverse=False):
+    """Physical checkerboard: cell (row, column) holds (row + column) mod 2, so every bit of a word is equal."""
+    value = (row + word + inverse) % 2
+    return sum(value << bit for bit in range(BITS))
+
+
+class Sequence:
+    """Cycles of the macro. Cycle k rises at (k + 0.5) tclk and falls at (k + 1) tclk."""
+
+    def __init__(self, contents):
+        self.contents = dict(contents)
+        self.cycles = []
+        self.kinds = []
+        self.reads = []
+
+    def idle(self):
+        self.kinds.append(["idle", 0])
+        self.cycles.append({"EN": 0, "WE": 0, "A": 0, "D": 0})
+
+    def write(self, address, data):
+        self.kinds.append(["write", address])
+        self.cycles.append({"EN": 1, "WE": 1, "A": address, "D": data})
+        self.contents[address] = data
+
+    def read(self, address):
+        # Q of a read is sampled at the next falling edge
+        self.reads.append({"cycle": len(self.cycles), "address": address, "data": self.contents[address],
+                           "sample_tclk": len(self.cycles) + 2})
+        self.kinds.append(["read", address])
+        self.cycles.append({"EN": 1, "WE": 0, "A": address, "D": 0})
+
+    def levels(self, pin):
+        values = []
+        for cycle in self.cycles:
+            if pin in ("EN", "WE"):
+                values.append(cycle[pin])
+            elif pin[0] in "AD":
+                values.append((cycle[pin[0]] >> int(pin[1:])) & 1)
+        return values
+
+
+def clock(count):
+    points = ["0 0"]
+    for index in range(count):
+        rise, fall = f"{index}*tclk+0.5*tclk", f"{index + 1}*tclk"
+        points += [f"{{{rise}}} 0", f"{{{rise}+{EDGE}}} {{vddh}}", f"{{{fall}}} {{vddh}}", f"{{{fall}+{EDGE}}} 0"]
+    return " ".join(points)
+
+
+def sources(sequence, stopped_after=None, oe=1):
+    """Sources and VDDH buffers for every input pin. The buffers give the pins real edges."""
+    lines = ["* pin drivers: ideal sources feed sg13g2 buffers on VDDH"]
+    count = len(sequence.cycles) if stopped_after is None else stopped_after
+    for pin in INPUTS:
+        if pin == "CLK":
+            text = clock(count)
+        elif pin == "OE":
+            text = f"0 {{{oe}*vddh}}"
+        else:
+            levels = sequence.levels(pin)
+            points = ["0 " + ("{vddh}" if levels[0] else "0")]
+            for index in range(1, len(levels)):
+                if levels[index] != levels[index - 1]:
+                    old, new = ("{vddh}" if levels[index - 1] else "0"), ("{vddh}" if levels[index] else "0")
+                    points += [f"{{{index}*tclk+{LAUNCH}}} {old}", f"{{{index}*tclk+{LAUNCH}+{EDGE}}} {new}"]
+            text = " ".join(points)
+        lines.append(f"vsrc_{pin.lower()} src_{pin.lower()} 0 pwl({text})")
+        lines.append(f"xdrv_{pin.lower()} {pin.lower()} src_{pin.lower()} vddh 0 sg13g2_buf_1")
+    return lines
+
+
+def initial_states(contents, instances=("xdut",)):
+    """.ic lines of the storage nodes of every cell."""
+    lines = ["* cell contents"]
+    for instance in instances:
+        for address, data in sorted(contents.items()):
+            row, word = divmod(address, WORDS)
+            for bit in range(BITS):
+                value = (data >> bit) & 1
+                node = f"{instance}.xarray.xcol{column(bit, word)}"
+                lines.append(f".ic v({node}.q{row})={{{value}*vdd}} v({node}.qb{row})={{{1 - value}*vdd}}")
+    return lines
+
+
+def array_sequence():
+    """Checkerboard and inverse on rows 0, 6, 9 and 15, then one-hot words on row 3."""
+    rows = [0, 6, 9, 15]
+    contents = {row * WORDS + word: checkerboard(row, word, inverse=row not in rows) for row in range(ROWS) for word in range(WORDS)}
+    # written rows start inverted, so that every first write flips its cells
+    for row in rows:
+        for word in range(WORDS):
+            contents[row * WORDS + word] = checkerboard(row, word, inverse=True)
+    sequence = Sequence(contents)
+    start = dict(sequence.contents)
+    sequence.idle()
+    for inverse in (False, True):
+        for row in rows:
+            for word in range(WORDS):
+                sequence.write(row * WORDS + word, checkerboard(row, word, inverse))
+        for row in rows:
+            for word in range(WORDS):
+                sequence.read(row * WORDS + word)
+    for word in range(WORDS):
+        sequence.write(3 * WORDS + word, 1 << word)
+    for word in range(WORDS):
+        sequence.read(3 * WORDS + word)
+    sequence.idle()
+    return sequence, start
+
+
+def access_sequence():
+    """Reads that flip every Q bit where the data allows, in the first and last rows."""
+    contents = {address: checkerboard(address // WORDS, address % WORDS) for address in range(ROWS * WORDS)}
+    contents[0] = 0b1111
+    contents[15 * WORDS + 3] = 0b0000
+    start = dict(contents)
+    sequence = Sequence(contents)
+    sequence.idle()
+    sequence.write(1, 0b0101)
+    sequence.write(15 * WORDS + 2, 0b1010)
+    for address in (0, 15 * WORDS + 3, 1, 15 * WORDS + 2, 0):
+        sequence.read(address)
+    sequence.idle()
+    return sequence, start
+
+
+def energy_sequence():
+    """Reads of both data values after an idle cycle."""
+    contents = {address: checkerboard(address // WORDS, address % WORDS) for address in range(ROWS * WORDS)}
+    contents[5 * WORDS + 0] = 0b1111
+    contents[10 * WORDS + 1] = 0b0000
+    start = dict(contents)
+    sequence = Sequence(contents)
+    sequence.idle()
+    for address in (5 * WORDS, 10 * WORDS + 1, 5 * WORDS, 10 * WORDS + 1):
+        sequence.read(address)
+    sequence.idle()
+    return sequence, start
+
+
+LATCH_NODES = (["xctl.enlb", "xctl.welb"] + [f"xctl.alb{bit}" for bit in range(6)] + [f"xctl.dlb{bit}" for bit in range(4)]
+               + ["xctl.rdhb", "xctl.hs0", "xctl.hs1", "xctl.comp"] + [f"xol{group}.qb" for group in range(4)])
+
+
+def leakage_sequence(seed):
+    """Random cells and latch states, one idle cycle, then the clock stops low with EN and OE low."""
+    generator = random.Random(seed)
+    contents = {address: generator.randrange(16) for address in range(ROWS * WORDS)}
+    latches = {node: generator.randrange(2) for node in LATCH_NODES}
+    sequence = Sequence(contents)
+    sequence.idle()
+    sequence.idle()
+    return sequence, contents, latches
+
+
+def latch_states(latches, instances):
+    lines = [f"* random latch states, seed {latches['seed']}"]
+    for instance in instances:
+        for node, value in latches.items():
+            if node != "seed":
+                lines.append(f".ic v({instance}.{node})={{{value}*vdd}}")
+    return lines
+
+
+def write_bench(name, sequence, start, extra=(), stopped_after=None, oe=1, instances=("xdut",)):
+    folder = ROOT / "tests" / "cases"
+    lines = [f"* {name} bench stimulus", "* Generated by benches/stimulus.py; edit the generator, not this file.",
+             f".param stop_time={{{len(sequence.cycles)}*tclk+0.5*tclk}}"]
+    lines += sources(sequence, stopped_after, oe) + initial_states(start, instances) + list(extra)
+    (folder / f"{name}_stimulus.sp").write_text("\n".join(lines) + "\n")
+    expected = {"generator": "benches/stimulus.py", "cycles": len(sequence.cycles), "kinds": sequence.kinds, "reads": sequence.reads,
+                "final": {str(address): data for address, data in sorted(sequence.contents.items())}}
+    (folder / f"{name}_expected.json").write_text(json.dumps(expected, indent=1) + "\n")
+    print(f"wrote tests/cases/{name}_stimulus.sp and {name}_expected.json ({len(sequence.cycles)} cycles)")
+
+
+def storage_measures(sequence):
+    """A measure of every cell's Q at the end of the run, for the count of disturbed cells."""
+    lines = ["* storage nodes at the end"]
+    for row in range(ROWS):
+        lines.append(".save " + " ".join(f"v(xdut.xarray.xcol{col}.q{row})" for col in range(WORDS * BITS)))
+    for row in range(ROWS):
+        for col in range(WORDS * BITS):
+            lines.append(f".meas tran state_{row}_{col} find v(xdut.xarray.xcol{col}.q{row}) at={{stop_time-1n}}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seed", type=int, default=20261221)
+    args = parser.parse_args()
+    sequence, start = array_sequence()
+    write_bench("array", sequence, start, storage_measures(sequence))
+    write_bench("access", *access_sequence())
+    write_bench("energy", *energy_sequence(), instances=("xdut", "xsplit"))
+    sequence, start, latches = leakage_sequence(args.seed)
+    latches["seed"] = args.seed
+    write_bench("leakage", sequence, start, latch_states(latches, ("xdut", "xsplit")), stopped_after=2, oe=0,
+                instances=("xdut", "xsplit"))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,155 @@
+"""Tests of the whole-macro bench readout."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import readout  # noqa: E402
+
+TCLK = 1e-6
+VDD, VDDH = 0.5, 1.2
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(f"v({name})" if name != "time" else name for name in names) + "\n"
+    text += "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+    path.write_text(text)
+
+
+def step_wave(times, edges, start_level, high):
+    """A signal that toggles at each edge time, with a 1 ns ramp."""
+    values = []
+    for moment in times:
+        level = start_level
+        for edge in edges:
+            share = min(max((moment - edge) / 1e-9, 0.0), 1.0)
+            level = level + (1 - 2 * level) * share if share < 1 else 1 - level
+            if share < 1:
+                break
+        values.append(level * high)
+    return values
+
+
+def test_crossing_time_and_direction():
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    rising = readout.crossings(times, [0.0, 0.0, 1.0, 1.0], 0.5, 0, 3e-9)
+    assert rising == [(pytest.approx(1.5e-9), "rise")]
+    falling = readout.crossings(times, [1.0, 1.0, 0.0, 0.0], 0.25, 0, 3e-9)
+    assert falling == [(pytest.approx(1.75e-9), "fall")]
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    times = [0.0, 2.0]
+    assert readout.value_at(times, [0.0, 4.0], 0.5) == pytest.approx(1.0)
+    with pytest.raises(readout.ReadoutError):
+        readout.value_at(times, [0.0, 4.0], 3.0)
+
+
+def test_peak_picks_highest_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert readout.peak(times, [0.1, 0.4, 0.2, 0.0], 0, 3) == 0.4
+    assert readout.peak(times, [0.2, 0.1, 0.4, 0.0], 0, 3) == 0.4
+    with pytest.raises(readout.ReadoutError):
+        readout.peak(times, [0.1, 0.4, 0.2, 0.0], 5, 6)
+
+
+def test_read_errors_counts_each_wrong_bit():
+    expected = {"reads": [{"data": 0b0101, "sample_tclk": 2}, {"data": 0b0011, "sample_tclk": 3}]}
+    times = [0.0, 2.5e-6, 3.5e-6]
+    waves = {"time": times}
+    for bit in range(4):
+        first = (0b0101 >> bit) & 1
+        second = (0b0011 >> bit) & 1
+        waves[f"q{bit}"] = [first * VDDH, first * VDDH, second * VDDH]
+    waves["q1"] = [VDDH * 0, 0.0, 0.0]  # bit 1 of the second read is wrong
+    assert readout.read_errors(expected, waves, TCLK, VDDH) == 1
+
+
+def test_disturbed_counts_cells_and_needs_every_measure():
+    expected = {"final": {"0": 0b0001}}
+    measures = {f"state_0_{4 * bit}": (VDD if bit == 0 else 0.0) for bit in range(4)}
+    assert readout.disturbed_cells(expected, measures, VDD) == 0
+    measures["state_0_8"] = VDD
+    assert readout.disturbed_cells(expected, measures, VDD) == 1
+    del measures["state_0_12"]
+    with pytest.raises(readout.ReadoutError):
+        readout.disturbed_cells(expected, measures, VDD)
+
+
+def test_stray_peak_ignores_selected_lines_only():
+    times = [0.4e-6, 0.9e-6, 1.4e-6]
+    waves = {"time": times}
+    for name in [f"rwl{r}" for r in range(16)] + [f"wwl{r}" for r in range(16)] + [f"wcs{w}" for w in range(4)]:
+        waves[name] = [0.0, 0.0, 0.0]
+    waves["wwl2"] = [0.0, VDD, 0.0]
+    waves["wcs1"] = [0.0, VDD, 0.0]
+    expected = {"cycles": 1, "kinds": [["write", 9]]}
+    assert readout.stray_peak(expected, waves, TCLK) == 0.0
+    waves["wcs0"] = [0.0, 0.12, 0.0]
+    assert readout.stray_peak(expected, waves, TCLK) == pytest.approx(0.12)
+    expected["kinds"] = [["write", 8]]
+    assert readout.stray_peak(expected, waves, TCLK) == pytest.approx(VDD)
+
+
+def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
+    # one read in cycle 1: CLK falls at 2 us, Q rises 120 ns later
+    times = [index * 1e-9 for index in range(0, 3500)]
+    clock_edges = [0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
+    waves = {"time": times, "clk": step_wave(times, clock_edges, 0, VDDH)}
+    for bit in range(4):
+        waves[f"q{bit}"] = step_wave(times, [2.12e-6], 0, VDDH)
+    waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
+    waves["mx0"] = step_wave(times, [2.05e-6], 0, VDD)
+    waves["ql0"] = step_wave(times, [2.08e-6], 0, VDD)
+    write_waves(tmp_path / "access_waves.txt", waves)
+    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
+    expected = {"cycles": 3, "kinds": [["idle", 0], ["read", 0], ["idle", 0]], "final": {},
+                "reads": [{"cycle": 1, "address": 0, "data": 15, "sample_tclk": 3}]}
+    (tmp_path / "expected.json").write_text(json.dumps(expected))
+    monkeypatch.setenv("KUNZITE_EXPECTED", str(tmp_path / "expected.json"))
+    figures = readout.access_figures(tmp_path)
+    assert figures["access_ns"] == pytest.approx(120.5, abs=0.6)
+    assert figures["errors"] == 0
+    assert figures["sae_pulses_min"] == figures["sae_pulses_max"] == 1
+    # SAE is 190 ns wide, the latch follows its input 30 ns later
+    assert figures["sae_margin_ns"] == pytest.approx(160, abs=1)
+
+
+def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
+    times = [index * 1e-9 for index in range(0, 3500)]
+    waves = {"time": times, "clk": step_wave(times, [0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6], 0, VDDH)}
+    for bit in range(4):
+        waves[f"q{bit}"] = [0.0] * len(times)
+    waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
+    waves["mx0"] = [0.0] * len(times)
+    waves["ql0"] = [0.0] * len(times)
+    write_waves(tmp_path / "access_waves.txt", waves)
+    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
+    expected = {"cycles": 3, "kinds": [], "final": {}, "reads": [{"cycle": 1, "address": 0, "data": 15, "sample_tclk": 3}]}
+    (tmp_path / "expected.json").write_text(json.dumps(expected))
+    monkeypatch.setenv("KUNZITE_EXPECTED", str(tmp_path / "expected.json"))
+    figures = readout.access_figures(tmp_path)
+    assert figures["errors"] == 4
+    assert figures["access_ns"] >= 1e5
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(readout.ReadoutError):
+        readout.read_waves(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text("time v(q0)\n0 0\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.read_waves(tmp_path / "bad.txt")
+    (tmp_path / "short.txt").write_text("time v(q0)\n0 0 5\n1e-9 1\n2e-9 1\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.read_waves(tmp_path / "short.txt")
+    (tmp_path / "run.log").write_text("tclk_s = failed\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.need(readout.read_measures(tmp_path / "run.log"), "tclk_s")
+    with pytest.raises(readout.ReadoutError):
+        readout.need(readout.read_measures(tmp_path / "run.log"), "vdd_v")

@@ -1,0 +1,42 @@
+# Blocks and their ports
+
+Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are listed in `signoff/kunzite.toml`. The column, the array and the macro top are levels above and are included by the benches. Ports are listed in the order of the `.subckt` line. All signals inside the macro swing between VSS and VDD, except the 1.2 V inputs (which only meet gates of VDD inverters inside `control`, and OE inside `level_shifter`) and Q.
+
+## Array cells and column periphery
+
+| block | ports | function |
+|---|---|---|
+| bitcell | WBL WBLB WWL WCS RBL RBLB RWL VGND Q QB VDD VSS | 12T cell. Q and QB are the storage nodes, brought out so that a bench can force one side and read the other. WBL reaches Q through a device gated by WWL and one gated by WCS in series, WBLB likewise reaches QB. RBL falls through a device gated by RWL and one gated by QB, RBLB through RWL and Q, so RBL stays high when Q is 1. Optional parameter `mismatch` (default 1) is passed to the devices' `mm_ok`. |
+| precharge | RBL RBLB PRE_B VDD | Two PMOS to VDD and a PMOS equaliser, on while PRE_B is low. |
+| keeper | RBL RBLB VDD | Cross-coupled PMOS. |
+| sense_amp | RBL RBLB SAE VSS | Cross-coupled NMOS with an NMOS footer gated by SAE. |
+| vgnd_driver | VGND RDEN VDD VSS | One leg: NMOS pull-down and PMOS pull-up, both gated by RDEN. |
+| column | WBL WBLB WCS RBL RBLB VGND PRE_B SAE RDEN RWL0 ... RWL15 WWL0 ... WWL15 VDD VSS | 16 bitcells (row r is instance `xcell0` to `xcell15`, with storage nets `q0` to `q15` and `qb0` to `qb15`), precharge, keeper, sense amplifier and one VGND leg. |
+
+## Decode, drivers and control
+
+| block | ports | function |
+|---|---|---|
+| decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. |
+| wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN, static CMOS. RWL rows take EN = RDEN, WWL rows EN = WREN. |
+| column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), sized for 128 gates. |
+| write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1. Both high otherwise. |
+| control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 AL0 ... AL5 DL0 ... DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches (SEL and the held read flag), phase signals and completion. |
+
+## Output path
+
+| block | ports | function |
+|---|---|---|
+| column_mux | IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 S0 S1 OUT OUTB VDD VSS | sg13g2_stdcell 4:1 mux of both rails. S1 S0 = w selects IN<w> and INB<w>. |
+| output_latch | D DB SAE Q DONE VDD VSS | Transparent while SAE is high. DONE is high when SAE is high, D and DB differ and Q equals D. |
+| level_shifter | IN OE OUT VDD VDDH VSS | Wilson current-mirror shifter with an rsil limit and a VDDH output inverter. OE low holds OUT low and stops all current. |
+| decoupling | PLUS MINUS | cap_cmim. One instance on VDD, one on VDDH. |
+
+## Levels above
+
+| level | ports |
+|---|---|
+| array | WBL0 ... WBL3 WBLB0 ... WBLB3 WCS0 ... WCS3 RWL0 ... RWL15 WWL0 ... WWL15 RBL0 ... RBL15 RBLB0 ... RBLB15 PRE_B SAE RDEN VDD VSS |
+| kunzite_sram | CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 OE Q0 Q1 Q2 Q3 VDD VDDH VSS |
+
+Column c of the array (instance `xcol<c>`) holds bit c/4 of word c mod 4. It takes WBL and WBLB of group c/4, WCS of word c mod 4 and the VGND net of its group.
