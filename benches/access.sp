@@ -33,7 +33,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata access_waves.txt v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.ql0) v(xdut.mx0)
-* Quit here, since batch mode would otherwise run the analysis again
+* Report the CPU time, then quit, since batch mode would otherwise run the analysis again
+rusage all
 quit
 .endc
 .end

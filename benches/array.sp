@@ -25,8 +25,6 @@ cq3 q3 0 10f
 .meas tran vdd_v param='vdd'
 .meas tran vddh_v param='vddh'
 
-* Interpolated output keeps the 256 saved storage nodes small.
-.option interp
 .tran 20n {stop_time} uic
 
 .save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wcs0) v(xdut.wcs1) v(xdut.wcs2) v(xdut.wcs3)
@@ -36,7 +34,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata array_waves.txt v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wcs0) v(xdut.wcs1) v(xdut.wcs2) v(xdut.wcs3)
-* Quit here, since batch mode would otherwise run the analysis again
+* Report the CPU time, then quit, since batch mode would otherwise run the analysis again
+rusage all
 quit
 .endc
 .end

@@ -54,15 +54,19 @@ xlsae2 0 SAE 0 0 sg13_lv_nmos w=2.4u l=0.18u
 xlsae3 VDD SAE VDD VDD sg13_lv_pmos w=2.4u l=0.35u
 * PRE_B: 16 precharge blocks of three PMOS
 xlpre VDD PRE_B VDD VDD sg13_lv_pmos w=40u l=0.25u
-* RDEN: 16 VGND legs, 16 RWL drivers
+* RDEN: 16 VGND legs, 16 RWL drivers and the selected RWL, which the driver feeds from RDEN
 xlrd1 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
 xlrd2 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.25u
-xlrd3 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xlrd4 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.35u
-* WREN: 16 WWL drivers, 4 column-select drivers, 4 write drivers
-xlwr1 0 WREN 0 0 sg13_lv_nmos w=7.4u l=0.13u
-xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=7.4u l=0.35u
+xlrd3 0 RDEN 0 0 sg13_lv_nmos w=6.4u l=0.18u
+xlrd4 VDD RDEN VDD VDD sg13_lv_pmos w=16u l=0.35u
+xlrd5 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
+* WREN: 16 WWL drivers, 4 column-select drivers, 4 write drivers, the selected WWL and WCS
+xlwr1 0 WREN 0 0 sg13_lv_nmos w=10.4u l=0.18u
+xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=24u l=0.35u
 xlwr3 0 WREN 0 0 sg13_lv_nmos w=2.4u l=0.25u
+xlwr4 0 WREN 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xlwr5 VDD WREN VDD VDD sg13_lv_pmos w=0.6u l=0.35u
+xlwr6 0 WREN 0 0 sg13_lv_nmos w=48u l=0.25u
 * SEL: 8 mux4 select inputs each
 xls01 0 SEL0 0 0 sg13_lv_nmos w=15.4u l=0.13u
 xls02 VDD SEL0 VDD VDD sg13_lv_pmos w=24u l=0.13u

@@ -159,12 +159,43 @@ xldl3n 0 DL3 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xldl3p VDD DL3 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
 
 .control
-save v(VDD) v(RWL0) v(RWL1) v(RWL2) v(RWL3) v(RWL4) v(RWL5) v(RWL6) v(RWL7) v(RWL8) v(RWL9) v(RWL10) v(RWL11) v(RWL12) v(RWL13) v(RWL14) v(RWL15) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15) v(WCS0) v(WCS1) v(WCS2) v(WCS3)
+save v(VDD) v(CLK) v(A5) v(ROW7) v(ROW8) v(RWL0) v(RWL1) v(RWL2) v(RWL3) v(RWL4) v(RWL5) v(RWL6) v(RWL7) v(RWL8) v(RWL9) v(RWL10) v(RWL11) v(RWL12) v(RWL13) v(RWL14) v(RWL15) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15) v(WCS0) v(WCS1) v(WCS2) v(WCS3)
 tran 1n 129.5u 0 50n
 linearize
 meas tran vsupply find v(VDD) at=0.1u
 let half = vsupply/2
 let full = 0.9*vsupply
+let low = 0.1*vsupply
+meas tran vclock find v(CLK) at=0.7u
+let clockhalf = vclock/2
+
+* Time the change from row 7 to row 8 (address 31 to 32, launched at 65 us), the read of
+* row 8 in cycle 65 and the write of its word 0 in cycle 66, at 90% and 10% of VDD
+let addr_row_ns = 1e6
+let addr_row_fall_ns = 1e6
+let clk_rwl_ns = 1e6
+let clk_wwl_ns = 1e6
+let clk_wcs_ns = 1e6
+let rwl_fall_ns = 1e6
+let wwl_fall_ns = 1e6
+let wcs_fall_ns = 1e6
+meas tran addr_row trig v(A5) val=$&clockhalf rise=1 td=64.9u targ v(ROW8) val=$&full rise=1 td=64.9u
+meas tran addr_row_fall trig v(A5) val=$&clockhalf rise=1 td=64.9u targ v(ROW7) val=$&low fall=1 td=64.9u
+meas tran clk_rwl trig v(CLK) val=$&clockhalf rise=1 td=65.4u targ v(RWL8) val=$&full rise=1 td=65.4u
+meas tran clk_wwl trig v(CLK) val=$&clockhalf rise=1 td=66.4u targ v(WWL8) val=$&full rise=1 td=66.4u
+meas tran clk_wcs trig v(CLK) val=$&clockhalf rise=1 td=66.4u targ v(WCS0) val=$&full rise=1 td=66.4u
+meas tran rwl_fall trig v(CLK) val=$&clockhalf fall=1 td=65.9u targ v(RWL8) val=$&low fall=1 td=65.9u
+meas tran wwl_fall trig v(CLK) val=$&clockhalf fall=1 td=66.9u targ v(WWL8) val=$&low fall=1 td=66.9u
+meas tran wcs_fall trig v(CLK) val=$&clockhalf fall=1 td=66.9u targ v(WCS0) val=$&low fall=1 td=66.9u
+let addr_row_ns = addr_row*1e9
+let addr_row_fall_ns = addr_row_fall*1e9
+let clk_rwl_ns = clk_rwl*1e9
+let clk_wwl_ns = clk_wwl*1e9
+let clk_wcs_ns = clk_wcs*1e9
+let rwl_fall_ns = rwl_fall*1e9
+let wwl_fall_ns = wwl_fall*1e9
+let wcs_fall_ns = wcs_fall*1e9
+print addr_row_ns addr_row_fall_ns clk_rwl_ns clk_wwl_ns clk_wcs_ns rwl_fall_ns wwl_fall_ns wcs_fall_ns
 
 * Check every line in every cycle: in the high phase, up to 100 ns after the falling edge, only
 * the wanted lines may pass VDD/2 and each must reach 90% of VDD. Later in the low phase all stay

@@ -86,11 +86,10 @@ meas tran mux1 trig v(in2) val=$&vdd_half fall=1 td=1700n targ v(d) val=$&vdd_ha
 meas tran mux2 trig v(in2) val=$&vdd_half fall=1 td=2700n targ v(d) val=$&vdd_half fall=1 td=2700n
 meas tran mux3 trig v(inb2) val=$&vdd_half fall=1 td=3700n targ v(db) val=$&vdd_half fall=1 td=3700n
 
-* D is already high when SAE opens the latch for a 1, so SAE starts that delay
-meas tran latch0 trig v(sae) val=$&vdd_half rise=1 td=700n targ v(ql) val=$&vdd_half rise=1 td=700n
+* A falling DB sets the latch and a falling D resets it. Read 2 repeats a 0, so Q never moves.
+meas tran latch0 trig v(db) val=$&vdd_half fall=1 td=700n targ v(ql) val=$&vdd_half rise=1 td=700n
 meas tran latch1 trig v(d) val=$&vdd_half fall=1 td=1700n targ v(ql) val=$&vdd_half fall=1 td=1700n
-meas tran latch2 trig v(d) val=$&vdd_half fall=1 td=2700n targ v(ql) val=$&vdd_half fall=1 td=2700n
-meas tran latch3 trig v(sae) val=$&vdd_half rise=1 td=3700n targ v(ql) val=$&vdd_half rise=1 td=3700n
+meas tran latch3 trig v(db) val=$&vdd_half fall=1 td=3700n targ v(ql) val=$&vdd_half rise=1 td=3700n
 
 * shifter and whole path
 meas tran shift0 trig v(ql) val=$&vdd_half rise=1 td=700n targ v(q) val=$&vddh_half rise=1 td=700n
@@ -107,6 +106,9 @@ meas tran settle3 when v(ql)=$&vdd_high rise=1 td=3700n
 meas tran done0 when v(done)=$&vdd_half rise=1 td=700n
 meas tran done1 when v(done)=$&vdd_half rise=1 td=1700n
 meas tran done3 when v(done)=$&vdd_half rise=1 td=3700n
+
+* pin in the read of a 0 after a 0, which must stay low
+meas tran repeat_peak max v(q) from=2760n to=3700n
 
 * pin before each next read, and with OE low
 meas tran pin0 find v(q) at=1700n
@@ -128,12 +130,11 @@ let stage[1] = mux1
 let stage[2] = mux2
 let stage[3] = mux3
 let mux_ns = vecmax(stage) * 1e9
+let stage = vector(3)
 let stage[0] = latch0
 let stage[1] = latch1
-let stage[2] = latch2
-let stage[3] = latch3
+let stage[2] = latch3
 let latch_ns = vecmax(stage) * 1e9
-let stage = vector(3)
 let stage[0] = shift0
 let stage[1] = shift1
 let stage[2] = shift3
@@ -152,14 +153,16 @@ let stage[0] = -ivddh_high - ivdd_high
 let stage[1] = -ivddh_low - ivdd_low
 let off_na = vecmax(stage) * 1e9
 let disabled_mv = pin_disabled * 1e3
+let repeat_mv = repeat_peak * 1e3
 
 echo mux_ns = $&mux_ns
-echo latch_d_to_q_ns = $&latch_ns
+echo latch_rail_to_q_ns = $&latch_ns
 echo shifter_ns = $&shifter_ns
 echo total_ns = $&total_ns
 echo done_margin_ns = $&margin_ns
 echo read_errors = $&errors
 echo oe_off_current_na = $&off_na
 echo oe_off_q_mv = $&disabled_mv
+echo repeat_zero_q_mv = $&repeat_mv
 .endc
 .end

@@ -1,20 +1,27 @@
 * Column mux
 .subckt column_mux IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 S0 S1 OUT OUTB VDD VSS
 
-* Decode the select once for both rails. An a22oi and nand2 pair is about 20% faster
-* than sg13g2_mux4_1 on the falling rail at ss_cold, for about 10% more leakage.
-XSEL0 sel0 S0 S1 VDD VSS sg13g2_nor2_1
-XSEL1 sel1 S1 S0 VDD VSS sg13g2_nor2b_1
-XSEL2 sel2 S0 S1 VDD VSS sg13g2_nor2b_1
-XSEL3 sel3 S0 S1 VDD VSS sg13g2_and2_1
+* decode the select once, active low
+XSEL0 selb0 S0 S1 VDD VSS sg13g2_or2_1
+XSEL1 selb1 S1 S0 VDD VSS sg13g2_nand2b_1
+XSEL2 selb2 S0 S1 VDD VSS sg13g2_nand2b_1
+XSEL3 selb3 S0 S1 VDD VSS sg13g2_nand2_1
+
+* Only the falling rail carries data, so each input takes a nor2 and each rail a nor4. A falling input
+* then meets one series PMOS pair and a single NMOS, where the a22oi and nand2 pair had two stacks.
+* The input sits on pin B, next to the output, so that the inner node is already charged.
 
 * true rail
-XTRUE01 true01 IN0 sel0 IN1 sel1 VDD VSS sg13g2_a22oi_1
-XTRUE23 true23 IN2 sel2 IN3 sel3 VDD VSS sg13g2_a22oi_1
-XTRUE OUT true01 true23 VDD VSS sg13g2_nand2_1
+XTRUE0 true0 selb0 IN0 VDD VSS sg13g2_nor2_1
+XTRUE1 true1 selb1 IN1 VDD VSS sg13g2_nor2_1
+XTRUE2 true2 selb2 IN2 VDD VSS sg13g2_nor2_1
+XTRUE3 true3 selb3 IN3 VDD VSS sg13g2_nor2_1
+XTRUE OUT true0 true1 true2 true3 VDD VSS sg13g2_nor4_1
 
 * complement rail
-XCOMP01 comp01 INB0 sel0 INB1 sel1 VDD VSS sg13g2_a22oi_1
-XCOMP23 comp23 INB2 sel2 INB3 sel3 VDD VSS sg13g2_a22oi_1
-XCOMP OUTB comp01 comp23 VDD VSS sg13g2_nand2_1
+XCOMP0 comp0 selb0 INB0 VDD VSS sg13g2_nor2_1
+XCOMP1 comp1 selb1 INB1 VDD VSS sg13g2_nor2_1
+XCOMP2 comp2 selb2 INB2 VDD VSS sg13g2_nor2_1
+XCOMP3 comp3 selb3 INB3 VDD VSS sg13g2_nor2_1
+XCOMP OUTB comp0 comp1 comp2 comp3 VDD VSS sg13g2_nor4_1
 .ends

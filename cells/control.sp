@@ -4,61 +4,63 @@
 
 * Every 1.2 V pin meets only the gates of one inverter on VDD. With the pin high the PMOS sees
 * its gate 0.65 V above its source and is deeply off, so the stage draws no static current.
-xinclk clkb CLK VDD VSS control_inv nwidth=0.3u nlength=0.13u pwidth=1u plength=0.35u $ PMOS lifts clkb at the falling edge, 0.37 uA at ss_cold
+xinclk clkb CLK VDD VSS control_inv nwidth=0.3u nlength=0.13u pwidth=2u plength=0.35u $ PMOS on in standby, 0.73 uA at ss_cold lifts clkb at the falling edge
 xinen enb EN VDD VSS control_inv $ minimum size, settles within the 500 ns low phase
 xinwe web WE VDD VSS control_inv $ minimum size
-xina0 ab0 A0 VDD VSS control_inv $ minimum size
-xina1 ab1 A1 VDD VSS control_inv $ minimum size
-xina2 ab2 A2 VDD VSS control_inv $ minimum size
-xina3 ab3 A3 VDD VSS control_inv $ minimum size
-xina4 ab4 A4 VDD VSS control_inv $ minimum size
-xina5 ab5 A5 VDD VSS control_inv $ minimum size
+xina0 ab0 A0 VDD VSS control_inv pwidth=0.5u $ PMOS is off only with the pin at VDDH, so it never leaks
+xina1 ab1 A1 VDD VSS control_inv pwidth=0.5u $ as xina0
+xina2 ab2 A2 VDD VSS control_inv pwidth=0.5u $ as xina0
+xina3 ab3 A3 VDD VSS control_inv pwidth=0.5u $ as xina0
+xina4 ab4 A4 VDD VSS control_inv pwidth=0.5u $ as xina0
+xina5 ab5 A5 VDD VSS control_inv pwidth=0.5u $ as xina0
 xind0 db0 D0 VDD VSS control_inv $ minimum size
 xind1 db1 D1 VDD VSS control_inv $ minimum size
 xind2 db2 D2 VDD VSS control_inv $ minimum size
 xind3 db3 D3 VDD VSS control_inv $ minimum size
 
 * buffer the clock
-xclki clki clkb VDD VSS control_inv nwidth=0.5u nlength=0.18u pwidth=1u plength=0.35u $ drives about 15 fF of enables, 20 ns at ss_cold
+xclki clki clkb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=3u plength=0.35u $ NMOS on in standby ends the phase, PMOS 1.1 uA at ss_cold into 30 fF of phase gates
 xhgb hgb clki VDD VSS control_inv $ minimum size, three hold latches
 
 * Open the input latches only while CLK, RDEN and WREN are all low. Taking RDEN and WREN from
 * their buffered nets holds the latches shut until every phase signal has fallen.
-xopen open clki RDEN WREN VDD VSS control_nor3 $ minimum size, 12 latches through two inverters
-xlgb lgb open VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ drives 12 latch gates
-xlg lg lgb VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ drives 12 latch gates
+* Every device that opens the latches is on in standby, so it is sized for speed at no leakage cost.
+xopen open clki RDEN WREN VDD VSS control_nor3 pwidth=1u $ PMOS stack of three, about 0.15 uA at ss_cold
+xlgb lgb open VDD VSS control_inv nwidth=0.6u nlength=0.25u pwidth=0.3u $ NMOS 1.4 uA at ss_cold into 12 latch gates
+xlg lg lgb VDD VSS control_inv nwidth=0.3u pwidth=1.5u $ PMOS 0.55 uA at ss_cold into 12 latch gates
 
-* input latches, storing the pin level inverted on the first node
+* Input latches, storing the pin level inverted on the first node. The address latches pass
+* into the 1 um AL inverter gates, so their pass devices are wider. Both are on in standby.
 xlen enlb enl enb lg lgb VDD VSS control_latch
 xlwe welb wel web lg lgb VDD VSS control_latch
-xla0 alb0 na0 ab0 lg lgb VDD VSS control_latch
-xla1 alb1 na1 ab1 lg lgb VDD VSS control_latch
-xla2 alb2 na2 ab2 lg lgb VDD VSS control_latch
-xla3 alb3 na3 ab3 lg lgb VDD VSS control_latch
-xla4 alb4 na4 ab4 lg lgb VDD VSS control_latch
-xla5 alb5 na5 ab5 lg lgb VDD VSS control_latch
+xla0 alb0 na0 ab0 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xla1 alb1 na1 ab1 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xla2 alb2 na2 ab2 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xla3 alb3 na3 ab3 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xla4 alb4 na4 ab4 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xla5 alb5 na5 ab5 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
 xld0 dlb0 nd0 db0 lg lgb VDD VSS control_latch
 xld1 dlb1 nd1 db1 lg lgb VDD VSS control_latch
 xld2 dlb2 nd2 db2 lg lgb VDD VSS control_latch
 xld3 dlb3 nd3 db3 lg lgb VDD VSS control_latch
 
 * address and data outputs
-xoa0 AL0 alb0 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ decoder inputs and one hold latch, about 10 fF
-xoa1 AL1 alb1 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xoa0
-xoa2 AL2 alb2 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ three stdcell inputs, about 8 fF
-xoa3 AL3 alb3 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xoa2
-xoa4 AL4 alb4 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xoa2
-xoa5 AL5 alb5 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xoa2
+xoa0 AL0 alb0 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ 13 fF of decoder inputs, hold latch and wire, 0.7 uA down and 0.37 uA up at ss_cold
+xoa1 AL1 alb1 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
+xoa2 AL2 alb2 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
+xoa3 AL3 alb3 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
+xoa4 AL4 alb4 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
+xoa5 AL5 alb5 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
 xod0 DL0 dlb0 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ one write driver, about 2 fF
 xod1 DL1 dlb1 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
 xod2 DL2 dlb2 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
 xod3 DL3 dlb3 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
 
 * read and write enables
-xrdg rdenb clki enl welb VDD VSS control_nand3 nwidth=0.6u nlength=0.18u pwidth=0.3u $ L=0.18 stack, 0.2 uA at ss_cold into the 13 fF line stage
-xrden RDEN rdenb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=2u plength=0.35u $ 16 VGND legs and 16 RWL enables, about 40 fF, 0.46 nA off at ff
-xwrg wrenb clki enl wel VDD VSS control_nand3 nwidth=0.6u nlength=0.18u pwidth=0.3u $ as xrdg
-xwren WREN wrenb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=2u plength=0.35u $ 20 line enables and 4 write drivers, 0.46 nA off at ff
+xrdg rdenb clki enl welb VDD VSS control_nand3 nwidth=1u nlength=0.25u pwidth=2u $ L=0.25 stack is off as a whole in standby, 0.8 uA at ss_cold, PMOS on in standby
+xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=4u plength=0.35u $ 16 VGND legs, 16 RWL enables and the selected RWL, about 60 fF, 0.9 nA off at ff
+xwrg wrenb clki enl wel VDD VSS control_nand3 nwidth=1.5u nlength=0.25u pwidth=3u $ as xrdg, 1.2 uA at ss_cold
+xwren WREN wrenb VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0.35u $ 20 line enables, 4 write drivers and the selected WWL and WCS, about 200 fF, 1.4 nA off at ff
 
 * hold latches for the mux select and the read flag
 xrfg rflagb enl welb VDD VSS control_nand2 $ minimum size
@@ -145,9 +147,9 @@ XMP3 Y C mid2 VDD sg13_lv_pmos w={pwidth} l={plength}
 
 * Static latch, transparent while G is high: a transmission gate into the storage node and a
 * clocked inverter closing the loop, so no device fights another at any corner.
-.subckt control_latch STORE STOREB DIN G GB VDD VSS
-XMN1 DIN G STORE VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
-XMP1 DIN GB STORE VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum size
+.subckt control_latch STORE STOREB DIN G GB VDD VSS passn=0.15u passnl=0.13u passp=0.15u
+XMN1 DIN G STORE VSS sg13_lv_nmos w={passn} l={passnl} $ minimum size unless the instance widens it
+XMP1 DIN GB STORE VDD sg13_lv_pmos w={passp} l=0.35u $ as XMN1
 XMN2 STOREB STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
 XMP2 STOREB STORE VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum size
 XMN3 STORE GB hold VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size

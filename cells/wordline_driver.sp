@@ -2,12 +2,13 @@
 .subckt wordline_driver WL SEL EN VDD VSS
 
 * select gate
-XMP1 wlb SEL VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ L=0.35 gives the most PMOS current at ss and 0.23 nA/um off at ff
-XMP2 wlb EN VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ as XMP1, lifts wlb in 10 ns at ss_cold so WL falls with EN
-XMN1 wlb SEL mid VSS sg13_lv_nmos w=0.3u l=0.13u $ L=0.13 for the lowest off current, 0.56 nA/um at ff
-XMN2 mid EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ EN low in standby, so the stack of 15 unselected rows is off twice
+XMP1 wlb SEL VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ on in standby for every unselected row
+XMP2 wlb EN VDD VDD sg13_lv_pmos w=1u l=0.35u $ on in standby, 0.37 uA at ss_cold lifts wlb at the falling edge
+XMN1 wlb SEL mid VSS sg13_lv_nmos w=0.4u l=0.18u $ L=0.18 for 0.4 uA at ss_cold, off with XMN2 as a stack in standby
+XMN2 mid EN VSS VSS sg13_lv_nmos w=0.4u l=0.18u $ as XMN1
 
-* line stage
-XMP3 WL wlb VDD VDD sg13_lv_pmos w=1u l=0.35u $ 0.37 uA at ss_cold lifts 32 read or write gates in about 40 ns, 0.23 nA off at ff
-XMN3 WL wlb VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ on in standby, so L=0.25 for pull-down current at no leakage cost
+* Source the line PMOS from EN rather than VDD. In standby EN is low, so the device has no
+* voltage across it and can be wide without leaking, and the line follows EN as it rises.
+XMP3 WL wlb EN VDD sg13_lv_pmos w=2u l=0.35u $ 0.73 uA at ss_cold lifts 32 read or write gates and 8 fF of wire
+XMN3 WL wlb VSS VSS sg13_lv_nmos w=0.7u l=0.25u $ on in standby, 1.6 uA at ss_cold
 .ends wordline_driver

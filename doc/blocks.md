@@ -11,15 +11,15 @@ Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are
 | keeper | RBL RBLB VDD | Cross-coupled PMOS. |
 | sense_amp | RBL RBLB SAE VSS | Cross-coupled NMOS with an NMOS footer gated by SAE. |
 | vgnd_driver | VGND RDEN VDD VSS | One leg: NMOS pull-down and PMOS pull-up, both gated by RDEN. |
-| column | WBL WBLB WCS RBL RBLB VGND PRE_B SAE RDEN RWL0 ... RWL15 WWL0 ... WWL15 VDD VSS | 16 bitcells (row r is instance `xcell0` to `xcell15`, with storage nets `q0` to `q15` and `qb0` to `qb15`), precharge, keeper, sense amplifier and one VGND leg. |
+| column | WBL WBLB WCS RBL RBLB VGND PRE_B SAE RDEN RWL0 ... RWL15 WWL0 ... WWL15 VDD VSS | 16 bitcells (instances `xcell0` to `xcell15` for rows 0 to 15, with storage nets `q0` to `q15` and `qb0` to `qb15`), precharge, keeper, sense amplifier and one VGND leg. |
 
 ## Decode, drivers and control
 
 | block | ports | function |
 |---|---|---|
 | decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. |
-| wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN, static CMOS. RWL rows take EN = RDEN, WWL rows EN = WREN. |
-| column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), sized for 128 gates. |
+| wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN. The line PMOS takes its source from EN, so the enable itself lifts the selected line and the PMOS sees no voltage in standby. RWL rows take EN = RDEN, WWL rows EN = WREN. |
+| column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), built as the word-line driver and sized for 128 gates. |
 | write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1. Both high otherwise. |
 | control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 AL0 ... AL5 DL0 ... DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches (SEL and the held read flag), phase signals and completion. |
 
