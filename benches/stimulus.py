@@ -69,7 +69,8 @@ def clock(count):
 
 def sources(sequence, stopped_after=None, oe=1):
     """Sources and VDDH buffers for every input pin. The buffers give the pins real edges."""
-    lines = ["* pin drivers: ideal sources feed sg13g2 buffers on VDDH"]
+    lines = ["* pin drivers: ideal sources feed sg13g2 buffers on a VDDH supply of their own",
+             "vvdrive vdrive 0 {vddh}"]
     count = len(sequence.cycles) if stopped_after is None else stopped_after
     for pin in INPUTS:
         if pin == "CLK":
@@ -85,7 +86,7 @@ def sources(sequence, stopped_after=None, oe=1):
                     points += [f"{{{index}*tclk+{LAUNCH}}} {old}", f"{{{index}*tclk+{LAUNCH}+{EDGE}}} {new}"]
             text = " ".join(points)
         lines.append(f"vsrc_{pin.lower()} src_{pin.lower()} 0 pwl({text})")
-        lines.append(f"xdrv_{pin.lower()} {pin.lower()} src_{pin.lower()} vddh 0 sg13g2_buf_1")
+        lines.append(f"xdrv_{pin.lower()} {pin.lower()} src_{pin.lower()} vdrive 0 sg13g2_buf_1")
     return lines
 
 
