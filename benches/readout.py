@@ -194,7 +194,8 @@ def access_figures(folder):
             if before == wanted:
                 continue
             moves = [moment for moment, _ in crossings(times, waves[f"q{bit}"], vddh / 2, edge, stop)]
-            slowest = max(slowest, (moves[0] - edge) if moves else math.inf)
+            # A bit that never gets there counts as the whole window, a lower bound of its access time.
+            slowest = max(slowest, (moves[0] if moves else stop) - edge)
         sense = crossings(times, waves["sae"], vdd / 2, edge - 0.05 * tclk, stop)
         rises = [moment for moment, kind in sense if kind == "rise"]
         falls = [moment for moment, kind in sense if kind == "fall"]
@@ -206,7 +207,7 @@ def access_figures(folder):
                 margins.append((falls[0] - rises[0]) - (latch[0] - data[0]))
     if slowest == 0.0:
         raise ReadoutError("no read changed Q, so no access time was seen")
-    figures = {"access_ns": round(slowest * 1e9, 3) if math.isfinite(slowest) else 1e6,
+    figures = {"access_ns": round(slowest * 1e9, 3),
                "errors": read_errors(expected, waves, tclk, vddh),
                "sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses)}
     if margins:

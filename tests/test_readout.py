@@ -136,7 +136,8 @@ def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
     monkeypatch.setenv("KUNZITE_EXPECTED", str(tmp_path / "expected.json"))
     figures = readout.access_figures(tmp_path)
     assert figures["errors"] == 4
-    assert figures["access_ns"] >= 1e5
+    # the window runs from the falling edge at 2 us to the sample at 3 us
+    assert figures["access_ns"] == pytest.approx(1000, abs=1.5)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
