@@ -39,7 +39,11 @@ bench: netlists
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# Draw the bitline column into build/gds
+gds: $(STAMP)
+	$(PYTHON) scripts/draw_column.py
+
+signoff: netlists gds
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:

@@ -9,9 +9,9 @@ XMP2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=2u mm_ok={mismatch} $ long PMOS is stil
 
 * write stacks
 XMW1 WBL WWL wq VSS sg13_lv_nmos w=0.3u l=0.25u mm_ok={mismatch} $ gm/ID tables: on/off 28 (sf_cold 0.33 V over ff_hot off), W=0.15 is leakier
-XMW2 wq WCS Q VSS sg13_lv_nmos w=0.3u l=0.25u mm_ok={mismatch} $ sets margin 121 mV at sf_cold against 0.38 nA stack leakage at ff_hot
+XMW2 wq WCS Q VSS sg13_lv_nmos w=0.4u l=0.18u mm_ok={mismatch} $ shorter than XMW1: stack leaks 0.24 nA at ff_hot (0.39 nA with both at L=0.25), margin 97 mV at sf_cold
 XMW3 WBLB WWL wqb VSS sg13_lv_nmos w=0.3u l=0.25u mm_ok={mismatch} $ as XMW1
-XMW4 wqb WCS QB VSS sg13_lv_nmos w=0.3u l=0.25u mm_ok={mismatch} $ as XMW2
+XMW4 wqb WCS QB VSS sg13_lv_nmos w=0.4u l=0.18u mm_ok={mismatch} $ as XMW2
 
 * read stacks
 XMR1 RBL RWL rq VSS sg13_lv_nmos w=0.4u l=0.18u mm_ok={mismatch} $ gm/ID tables: 1.0 uA/um at ss 0.45 V, L=0.18 for current, W=0.15 is leakier per um

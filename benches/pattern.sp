@@ -1,0 +1,184 @@
+* Column pattern bench
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/column.sp
+.include ../cells/write_driver.sp
+.include ../cells/wordline_driver.sp
+.include ../cells/column_select_driver.sp
+.include ../cells/wire_loads.sp
+.param vdd=0.5 vddh=1.2
+
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* cycles, cell states and expected data
+.include ../tests/cases/pattern_stimulus.sp
+
+* phase, select and data buffers
+xdrive_rden rden rden_in vdd vss sg13g2_buf_8
+xdrive_wren wren wren_in vdd vss sg13g2_buf_8
+xdrive_sae sae sae_in vdd vss sg13g2_buf_4
+xdrive_pre_b pre_b pre_b_in vdd vss sg13g2_buf_4
+xdrive_d d d_in vdd vss sg13g2_buf_2
+xdrive_wcs_sel wcs_sel wcs_sel_in vdd vss sg13g2_buf_2
+xdrive_sel0 sel0 sel0_in vdd vss sg13g2_buf_2
+xdrive_sel6 sel6 sel6_in vdd vss sg13g2_buf_2
+xdrive_sel9 sel9 sel9_in vdd vss sg13g2_buf_2
+xdrive_sel15 sel15 sel15_in vdd vss sg13g2_buf_2
+vidle idle_in 0 0
+xdrive_idle idle idle_in vdd vss sg13g2_buf_1
+
+* column under test
+xcolumn wbl wblb wcs rbl rblb vgnd pre_b sae rden
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vdd vss column
+
+* write driver and column select of the group
+xwrite wbl wblb d wren vdd vss write_driver
+xwcs wcs wcs_sel wren vdd vss column_select_driver
+
+* read word-line drivers
+xrwl0 rwl0 sel0 rden vdd vss wordline_driver
+xrwl1 rwl1 idle rden vdd vss wordline_driver
+xrwl2 rwl2 idle rden vdd vss wordline_driver
+xrwl3 rwl3 idle rden vdd vss wordline_driver
+xrwl4 rwl4 idle rden vdd vss wordline_driver
+xrwl5 rwl5 idle rden vdd vss wordline_driver
+xrwl6 rwl6 sel6 rden vdd vss wordline_driver
+xrwl7 rwl7 idle rden vdd vss wordline_driver
+xrwl8 rwl8 idle rden vdd vss wordline_driver
+xrwl9 rwl9 sel9 rden vdd vss wordline_driver
+xrwl10 rwl10 idle rden vdd vss wordline_driver
+xrwl11 rwl11 idle rden vdd vss wordline_driver
+xrwl12 rwl12 idle rden vdd vss wordline_driver
+xrwl13 rwl13 idle rden vdd vss wordline_driver
+xrwl14 rwl14 idle rden vdd vss wordline_driver
+xrwl15 rwl15 sel15 rden vdd vss wordline_driver
+
+* write word-line drivers
+xwwl0 wwl0 sel0 wren vdd vss wordline_driver
+xwwl1 wwl1 idle wren vdd vss wordline_driver
+xwwl2 wwl2 idle wren vdd vss wordline_driver
+xwwl3 wwl3 idle wren vdd vss wordline_driver
+xwwl4 wwl4 idle wren vdd vss wordline_driver
+xwwl5 wwl5 idle wren vdd vss wordline_driver
+xwwl6 wwl6 sel6 wren vdd vss wordline_driver
+xwwl7 wwl7 idle wren vdd vss wordline_driver
+xwwl8 wwl8 idle wren vdd vss wordline_driver
+xwwl9 wwl9 sel9 wren vdd vss wordline_driver
+xwwl10 wwl10 idle wren vdd vss wordline_driver
+xwwl11 wwl11 idle wren vdd vss wordline_driver
+xwwl12 wwl12 idle wren vdd vss wordline_driver
+xwwl13 wwl13 idle wren vdd vss wordline_driver
+xwwl14 wwl14 idle wren vdd vss wordline_driver
+xwwl15 wwl15 sel15 wren vdd vss wordline_driver
+
+* estimated wires outside the column
+* The column's own estimate (column_wires) is left out, because the bench runs on the extracted column,
+* whose netlist carries its wiring.
+xwires_row0 rwl0 wwl0 vss row_wires
+xwires_row1 rwl1 wwl1 vss row_wires
+xwires_row2 rwl2 wwl2 vss row_wires
+xwires_row3 rwl3 wwl3 vss row_wires
+xwires_row4 rwl4 wwl4 vss row_wires
+xwires_row5 rwl5 wwl5 vss row_wires
+xwires_row6 rwl6 wwl6 vss row_wires
+xwires_row7 rwl7 wwl7 vss row_wires
+xwires_row8 rwl8 wwl8 vss row_wires
+xwires_row9 rwl9 wwl9 vss row_wires
+xwires_row10 rwl10 wwl10 vss row_wires
+xwires_row11 rwl11 wwl11 vss row_wires
+xwires_row12 rwl12 wwl12 vss row_wires
+xwires_row13 rwl13 wwl13 vss row_wires
+xwires_row14 rwl14 wwl14 vss row_wires
+xwires_row15 rwl15 wwl15 vss row_wires
+xwires_select wcs vss select_wires
+xwires_group wbl wblb vgnd vss group_wires
+xwires_phase pre_b sae rden vss phase_wires
+
+.tran 5n {stop_time}
+.save v(sae) v(rbl) v(rblb)
++ v(xcolumn.q0) v(xcolumn.q1) v(xcolumn.q2) v(xcolumn.q3) v(xcolumn.q4) v(xcolumn.q5) v(xcolumn.q6) v(xcolumn.q7)
++ v(xcolumn.q8) v(xcolumn.q9) v(xcolumn.q10) v(xcolumn.q11) v(xcolumn.q12) v(xcolumn.q13) v(xcolumn.q14) v(xcolumn.q15)
++ v(xcolumn.qb0) v(xcolumn.qb1) v(xcolumn.qb2) v(xcolumn.qb3) v(xcolumn.qb4) v(xcolumn.qb5) v(xcolumn.qb6) v(xcolumn.qb7)
++ v(xcolumn.qb8) v(xcolumn.qb9) v(xcolumn.qb10) v(xcolumn.qb11) v(xcolumn.qb12) v(xcolumn.qb13) v(xcolumn.qb14) v(xcolumn.qb15)
+
+.control
+run
+
+* read pair, positive when RBL is high (a stored 1)
+let supply = @vvdd[dc]
+let half = supply / 2
+let pair = v(rbl) - v(rblb)
+let period = 1u
+
+* wrong reads: the pair just before SAE falls against the expected bit
+let read_errors = 0
+let k = 0
+while k < length(read_cycle)
+  let falling_edge = (read_cycle[k] + 1) * period
+  let sae_high = (time gt falling_edge) * (time lt (falling_edge + 900n)) * (v(sae) gt half)
+  let sae_end = vecmax(sae_high * time)
+  let window = (time gt (sae_end - 40n)) * (time lt (sae_end - 5n))
+  let window_points = mean(window) * length(time)
+  let expected_sign = 2 * read_value[k] - 1
+  let resolved = vecmin(window * expected_sign * pair + (1 - window) * supply)
+  if sae_end < falling_edge
+    let read_errors = read_errors + 1
+  else
+    if window_points < 1
+      let read_errors = read_errors + 1
+    else
+      if resolved < half
+        let read_errors = read_errors + 1
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* disturbed cells: storage pairs over the last 50 ns against the final contents
+let disturbed = 0
+let at_end = time gt (vecmax(time) - 50n)
+let held = vecmin(at_end * (2 * final_value[0] - 1) * (v(xcolumn.q0) - v(xcolumn.qb0)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[1] - 1) * (v(xcolumn.q1) - v(xcolumn.qb1)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[2] - 1) * (v(xcolumn.q2) - v(xcolumn.qb2)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[3] - 1) * (v(xcolumn.q3) - v(xcolumn.qb3)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[4] - 1) * (v(xcolumn.q4) - v(xcolumn.qb4)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[5] - 1) * (v(xcolumn.q5) - v(xcolumn.qb5)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[6] - 1) * (v(xcolumn.q6) - v(xcolumn.qb6)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[7] - 1) * (v(xcolumn.q7) - v(xcolumn.qb7)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[8] - 1) * (v(xcolumn.q8) - v(xcolumn.qb8)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[9] - 1) * (v(xcolumn.q9) - v(xcolumn.qb9)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[10] - 1) * (v(xcolumn.q10) - v(xcolumn.qb10)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[11] - 1) * (v(xcolumn.q11) - v(xcolumn.qb11)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[12] - 1) * (v(xcolumn.q12) - v(xcolumn.qb12)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[13] - 1) * (v(xcolumn.q13) - v(xcolumn.qb13)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[14] - 1) * (v(xcolumn.q14) - v(xcolumn.qb14)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+let held = vecmin(at_end * (2 * final_value[15] - 1) * (v(xcolumn.q15) - v(xcolumn.qb15)) + (1 - at_end) * supply)
+let disturbed = disturbed + (held lt half)
+
+let errors = read_errors + disturbed
+print read_errors disturbed errors
+rusage all
+quit
+.endc
+.end

@@ -26,3 +26,20 @@ The current that the write stack has to beat was lowered instead:
 The cell now leaks 0.55 nA at ff_hot. The mismatch-free write margin at sf_cold is 121 mV and the hold SNM at fs_hot is 151 mV. With the smaller latch NMOS the lobe-offset sigma is 8 mV (50 samples), inside the 15 mV budget, because the long PMOS adds almost no mismatch and the SNM lobes are wide.
 
 Note that a long latch PMOS is stronger at ss than a short one (reverse short-channel effect) but weaker at sf and ff, so it helps writing exactly at the corner that limits it. The write margin falls by about 25 mV for every factor of two taken off the write-stack leakage, so the margin target and the leakage budget cannot both gain from further sizing.
+
+## Column write device shortened for standby margin
+
+With every block in place the macro drew 296.5 nA at ff_hot against its 300 nA limit, and the write stacks of the cells took 105 nA of it, while the write margin at its worst corner (sf_cold) was 78.1 mV against 40 mV. Part of that margin was traded for leakage on the column device of each write stack (XMW2, XMW4, gate WCS), which now has W = 0.4 um and L = 0.18 um. The row device keeps W = 0.3 um and L = 0.25 um.
+
+A single cell at ff_hot with WBL and WBLB at VDD, both write lines low and Q low, simulated on its own in ngspice, gave these write-stack currents. The margins are the mismatch-free figure of the write bench at sf_cold.
+
+| row device (um) | column device (um) | stack leakage (nA) | margin at sf_cold (mV) |
+|---|---|---|---|
+| 0.3 / 0.25 | 0.3 / 0.25 | 0.389 | 120.8 |
+| 0.3 / 0.25 | 0.3 / 0.20 | 0.269 | 101.3 |
+| 0.3 / 0.25 | 0.4 / 0.18 | 0.240 | 97.3 |
+| 0.3 / 0.30 | 0.3 / 0.18 | 0.227 | 92.3 |
+| 0.3 / 0.18 | 0.3 / 0.18 | 0.174 | 68.3 |
+| 0.3 / 0.13 | 0.3 / 0.13 | 0.071 | 2.8 |
+
+The shorter column device leaks less because its threshold is higher (reverse short-channel effect), and it is the device whose source sits above WBL, so the row device still sets most of the write current. The chosen pair saves about 38 nA over 256 cells. The write bench with 50 mismatch samples (`signoff sim signoff/kunzite.toml write`, schematic) then gave a mean minus 3 sigma of 55.6 mV at sf_cold (sigma 12 mV), 84.0 mV at ss_cold, 125.0 mV at tt, 177.7 mV at ff_hot and 194.7 mV at fs_hot, so the worst corner stays 39% over the 40 mV limit. The hold SNM does not depend on the write devices, which are off while the cell holds.
