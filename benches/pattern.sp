@@ -98,6 +98,37 @@ xwires_row15 rwl15 wwl15 vss row_wires
 xwires_select wcs vss select_wires
 xwires_group wbl wblb vgnd vss group_wires
 xwires_phase pre_b sae rden vss phase_wires
+xload_wren wren vss cparasitic c=18f $ 50 um along the word-line drivers and 100 um to the select and write drivers
+xload_d d vss cparasitic c=8f $ 70 um along the array foot to the write drivers
+
+* other columns on the driven lines
+* Each word line runs through 15 more columns and each column select through 3 more. Their wiring is
+* this column's own extracted share (signoff extract), and their gates take the gate charge of the
+* device at 0 V drain and source from 0 to VDD in ngspice, largest over the five corners (ff_hot).
+.subckt other_columns RWL WWL VSS
+XC1 RWL VSS cparasitic c=30f $ wiring, 15 columns of 2.0 fF
+XC2 RWL VSS cparasitic c=22f $ 30 read gates (0.4/0.18) of 0.74 fF
+XC3 WWL VSS cparasitic c=29f $ wiring, 15 columns of 1.93 fF
+XC4 WWL VSS cparasitic c=22f $ 30 write word-line gates (0.3/0.25) of 0.73 fF
+.ends other_columns
+xothers_row0 rwl0 wwl0 vss other_columns
+xothers_row1 rwl1 wwl1 vss other_columns
+xothers_row2 rwl2 wwl2 vss other_columns
+xothers_row3 rwl3 wwl3 vss other_columns
+xothers_row4 rwl4 wwl4 vss other_columns
+xothers_row5 rwl5 wwl5 vss other_columns
+xothers_row6 rwl6 wwl6 vss other_columns
+xothers_row7 rwl7 wwl7 vss other_columns
+xothers_row8 rwl8 wwl8 vss other_columns
+xothers_row9 rwl9 wwl9 vss other_columns
+xothers_row10 rwl10 wwl10 vss other_columns
+xothers_row11 rwl11 wwl11 vss other_columns
+xothers_row12 rwl12 wwl12 vss other_columns
+xothers_row13 rwl13 wwl13 vss other_columns
+xothers_row14 rwl14 wwl14 vss other_columns
+xothers_row15 rwl15 wwl15 vss other_columns
+xothers_select_wiring wcs vss cparasitic c=62f $ wiring, 3 columns of 20.8 fF
+xothers_select_gates wcs vss cparasitic c=71f $ 96 column-select gates (0.4/0.18) of 0.74 fF
 
 .tran 5n {stop_time}
 .save v(sae) v(rbl) v(rblb)

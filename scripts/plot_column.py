@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 try:
+    import klayout.db as db
     import klayout.lay as lay
 except ImportError:
     sys.exit("the klayout module is missing: run this script with $PYTHON_EXE")
@@ -15,9 +16,9 @@ LAYOUT = ROOT / "build" / "gds" / "column.gds"
 PICTURE = ROOT / "doc" / "column_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# Draw the lower rows and the periphery at a readable scale, about 3 to 1 on its side
+# Draw the upper bitcells and the periphery at a readable scale, about 3 to 1 on its side
 WIDTH = 560
-HEIGHT = 1600
+HEIGHT = 1800
 
 if not LAYOUT.exists():
     sys.exit(f"{LAYOUT.relative_to(ROOT)} is missing: run scripts/draw_column.py first")
@@ -31,7 +32,11 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
+
+# Frame the top of the column at the picture's aspect
+box = view.cellview(0).cell.dbbox()
+frame_height = box.width() * HEIGHT / WIDTH
+view.zoom_box(db.DBox(box.left, box.top - frame_height, box.right, box.top))
 
 # Save a small PNG
 PICTURE.parent.mkdir(parents=True, exist_ok=True)
