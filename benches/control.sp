@@ -2,6 +2,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/control.sp
+.include ../cells/decoder.sp
 .param vdd=0.5 vddh=1.2
 
 * supplies
@@ -38,7 +39,10 @@ vd3 sd3 0 pwl(0 0 4u 0 4.002u {vddh} 5u {vddh} 5.002u 0)
 xbd3 D3 sd3 VDDH 0 sg13g2_buf_1
 
 xdut CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
-+ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD 0 control
++ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD 0 control
+
+* column decode from the latched address, as in the macro
+xdec AL0 AL1 AL2 AL3 AL4 AL5 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 COL0 COL1 COL2 COL3 VDD 0 decoder
 
 * Report completion from SAE through VDD buffers, the last group one buffer later than the rest
 xdone0 DONE0 SAE VDD 0 sg13g2_buf_1
@@ -67,11 +71,15 @@ xlwr3 0 WREN 0 0 sg13_lv_nmos w=2.4u l=0.25u
 xlwr4 0 WREN 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xlwr5 VDD WREN VDD VDD sg13_lv_pmos w=0.6u l=0.35u
 xlwr6 0 WREN 0 0 sg13_lv_nmos w=48u l=0.25u
-* SEL: 8 mux4 select inputs each
-xls01 0 SEL0 0 0 sg13_lv_nmos w=15.4u l=0.13u
-xls02 VDD SEL0 VDD VDD sg13_lv_pmos w=24u l=0.13u
-xls11 0 SEL1 0 0 sg13_lv_nmos w=10.2u l=0.13u
-xls12 VDD SEL1 VDD VDD sg13_lv_pmos w=16u l=0.13u
+* SELB: 8 mux nor2 select pins each
+xlsb0n 0 SELB0 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb0p VDD SELB0 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb1n 0 SELB1 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb1p VDD SELB1 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb2n 0 SELB2 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb2p VDD SELB2 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb3n 0 SELB3 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb3p VDD SELB3 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
 * AL: three decoder inputs each
 xlal0n 0 AL0 0 0 sg13_lv_nmos w=2.22u l=0.13u
 xlal0p VDD AL0 VDD VDD sg13_lv_pmos w=3.36u l=0.13u
@@ -96,7 +104,7 @@ xldl3n 0 DL3 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xldl3p VDD DL3 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
 
 .control
-save v(CLK) v(SAE) v(RDEN) v(WREN) v(VDD)
+save v(CLK) v(SAE) v(RDEN) v(WREN) v(VDD) v(PRE_B) v(DONE3) v(SELB0) v(SELB1) v(SELB2) v(SELB3)
 tran 0.5n 7.5u 0 2n
 meas tran vsupply find v(VDD) at=0.1u
 meas tran vclock find v(CLK) at=1.9u
@@ -132,6 +140,31 @@ let rden_low_peak_mv = rden_peak*1e3
 let wren_low_peak_mv = wren_peak*1e3
 
 print sae_delay_ns sae_width_ns rden_low_peak_mv wren_low_peak_mv
+
+* Held selects after the rising edge: word 1 from standby in the first read, then word 2
+* replacing word 1, to 10% of VDD falling and 90% rising
+let low = 0.1*vsupply
+let full = 0.9*vsupply
+let select_first = 1e-3
+let select_next = 1e-3
+let deselect = 1e-3
+meas tran select_first trig v(CLK) val=$&clockhalf rise=1 td=1.4u targ v(SELB1) val=$&low fall=1 td=1.4u
+meas tran select_next trig v(CLK) val=$&clockhalf rise=1 td=2.4u targ v(SELB2) val=$&low fall=1 td=2.4u
+meas tran deselect trig v(CLK) val=$&clockhalf rise=1 td=2.4u targ v(SELB1) val=$&full rise=1 td=2.4u
+let settle = vector(3)
+let settle[0] = select_first
+let settle[1] = select_next
+let settle[2] = deselect
+let select_settle_ns = vecmax(settle)*1e9
+
+* completion of the first read: last DONE to SAE low, and SAE low to PRE_B low
+let done_to_sae = 1e-3
+let sae_to_precharge = 1e-3
+meas tran done_to_sae trig v(DONE3) val=$&half rise=1 td=1.9u targ v(SAE) val=$&half fall=1 td=1.9u
+meas tran sae_to_precharge trig v(SAE) val=$&half fall=1 td=1.9u targ v(PRE_B) val=$&half fall=1 td=1.9u
+let done_to_sae_ns = done_to_sae*1e9
+let sae_to_precharge_ns = sae_to_precharge*1e9
+print select_settle_ns done_to_sae_ns sae_to_precharge_ns
 
 * count SAE rising crossings of VDD/2 on a uniform 0.5 ns grid, cycle by cycle
 let high = v(SAE) gt half

@@ -42,7 +42,7 @@ vd3 sd3 0 pulse(0 {vddh} 9u 2n 2n 7.998u 16u)
 xbd3 D3 sd3 VDDH 0 sg13g2_buf_1
 
 xctl CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
-+ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD 0 control
++ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD 0 control
 xdec AL0 AL1 AL2 AL3 AL4 AL5 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 COL0 COL1 COL2 COL3 VDD 0 decoder
 
 * word-line and column-select drivers
@@ -143,11 +143,15 @@ xlrd2 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.25u
 xlwr1 0 WREN 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=0.6u l=0.35u
 xlwr3 0 WREN 0 0 sg13_lv_nmos w=2.4u l=0.25u
-* SEL: 8 mux4 select inputs each
-xls01 0 SEL0 0 0 sg13_lv_nmos w=15.4u l=0.13u
-xls02 VDD SEL0 VDD VDD sg13_lv_pmos w=24u l=0.13u
-xls11 0 SEL1 0 0 sg13_lv_nmos w=10.2u l=0.13u
-xls12 VDD SEL1 VDD VDD sg13_lv_pmos w=16u l=0.13u
+* SELB: 8 mux nor2 select pins each
+xlsb0n 0 SELB0 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb0p VDD SELB0 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb1n 0 SELB1 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb1p VDD SELB1 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb2n 0 SELB2 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb2p VDD SELB2 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+xlsb3n 0 SELB3 0 0 sg13_lv_nmos w=5.92u l=0.13u
+xlsb3p VDD SELB3 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
 * DL: one write driver each
 xldl0n 0 DL0 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xldl0p VDD DL0 VDD VDD sg13_lv_pmos w=0.45u l=0.35u

@@ -43,11 +43,15 @@ CINB2 inb2 0 25f
 CIN3 in3 0 25f
 CINB3 inb3 0 25f
 
-* held column select and SAE
-VS0 s0_src 0 0
-VS1 s1_src 0 {vdd}
-XBS0 s0 s0_src vdd 0 sg13g2_buf_1
-XBS1 s1 s1_src vdd 0 sg13g2_buf_1
+* held column select, active low, and SAE
+VSB0 sb0_src 0 {vdd}
+VSB1 sb1_src 0 {vdd}
+VSB2 sb2_src 0 0
+VSB3 sb3_src 0 {vdd}
+XBSB0 sb0 sb0_src vdd 0 sg13g2_buf_1
+XBSB1 sb1 sb1_src vdd 0 sg13g2_buf_1
+XBSB2 sb2 sb2_src vdd 0 sg13g2_buf_1
+XBSB3 sb3 sb3_src vdd 0 sg13g2_buf_1
 VSAE sae_src 0 PWL(0 0 760n 0 762n {vdd} 1160n {vdd} 1162n 0 1760n 0 1762n {vdd} 2160n {vdd} 2162n 0 2760n 0 2762n {vdd} 3160n {vdd} 3162n 0 3760n 0 3762n {vdd} 4160n {vdd} 4162n 0 4760n 0 4762n {vdd} 5160n {vdd} 5162n 0 5760n 0 5762n {vdd} 6160n {vdd} 6162n 0)
 XBSAE sae sae_src vdd 0 sg13g2_buf_1
 
@@ -56,7 +60,7 @@ VOE oe_src 0 PWL(0 {vddh} 4720n {vddh} 4722n 0)
 XBOE oe oe_src vddh 0 sg13g2_buf_1
 
 * path under test
-XMUX in0 inb0 in1 inb1 in2 inb2 in3 inb3 s0 s1 d db vdd 0 column_mux
+XMUX in0 inb0 in1 inb1 in2 inb2 in3 inb3 sb0 sb1 sb2 sb3 d db vdd 0 column_mux
 XLATCH d db sae ql done vdd 0 output_latch
 XSHIFT ql oe q vdd_shift vddh_shift 0 level_shifter
 CQ q 0 10f

@@ -1,10 +1,10 @@
 * Access control
-.subckt control CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
-+ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD VSS
+.subckt control CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3 COL0 COL1 COL2 COL3
++ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD VSS
 
 * Every 1.2 V pin meets only the gates of one inverter on VDD. With the pin high the PMOS sees
 * its gate 0.65 V above its source and is deeply off, so the stage draws no static current.
-xinclk clkb CLK VDD VSS control_inv nwidth=0.3u nlength=0.13u pwidth=2u plength=0.35u $ PMOS on in standby, 0.73 uA at ss_cold lifts clkb at the falling edge
+xinclk clkb CLK VDD VSS control_inv nwidth=0.3u nlength=0.13u pwidth=4u plength=0.35u $ PMOS on in standby, 1.5 uA at ss_cold lifts clkb and its 30 fF at the falling edge
 xinen enb EN VDD VSS control_inv $ minimum size, settles within the 500 ns low phase
 xinwe web WE VDD VSS control_inv $ minimum size
 xina0 ab0 A0 VDD VSS control_inv pwidth=0.5u $ PMOS is off only with the pin at VDDH, so it never leaks
@@ -20,7 +20,6 @@ xind3 db3 D3 VDD VSS control_inv $ minimum size
 
 * buffer the clock
 xclki clki clkb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=3u plength=0.35u $ NMOS on in standby ends the phase, PMOS 1.1 uA at ss_cold into 30 fF of phase gates
-xhgb hgb clki VDD VSS control_inv $ minimum size, three hold latches
 
 * Open the input latches only while CLK, RDEN and WREN are all low. Taking RDEN and WREN from
 * their buffered nets holds the latches shut until every phase signal has fallen.
@@ -45,7 +44,7 @@ xld2 dlb2 nd2 db2 lg lgb VDD VSS control_latch
 xld3 dlb3 nd3 db3 lg lgb VDD VSS control_latch
 
 * address and data outputs
-xoa0 AL0 alb0 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ 13 fF of decoder inputs, hold latch and wire, 0.7 uA down and 0.37 uA up at ss_cold
+xoa0 AL0 alb0 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ 13 fF of decoder inputs and wire, 0.7 uA down and 0.37 uA up at ss_cold
 xoa1 AL1 alb1 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
 xoa2 AL2 alb2 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
 xoa3 AL3 alb3 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
@@ -62,35 +61,76 @@ xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=4u plength=0
 xwrg wrenb clki enl wel VDD VSS control_nand3 nwidth=1.5u nlength=0.25u pwidth=3u $ as xrdg, 1.2 uA at ss_cold
 xwren WREN wrenb VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0.35u $ 20 line enables, 4 write drivers and the selected WWL and WCS, about 200 fF, 1.4 nA off at ff
 
-* hold latches for the mux select and the read flag
-xrfg rflagb enl welb VDD VSS control_nand2 $ minimum size
-xhrd rdhb rdh rflagb clki hgb VDD VSS control_latch
-xhs0 hs0 hsb0 AL0 clki hgb VDD VSS control_latch
-xhs1 hs1 hsb1 AL1 clki hgb VDD VSS control_latch
-xos0 SEL0 hsb0 VDD VSS control_inv nwidth=0.4u pwidth=0.6u $ 8 mux4 select inputs, about 60 fF, settles in the high phase
-xos1 SEL1 hsb1 VDD VSS control_inv nwidth=0.4u pwidth=0.6u $ as xos0
+* Hold the read flag and the decoded column through the low phase. The latches take clkb as
+* their low-going enable rather than an inverter of clki, because the pin inverter's NMOS is
+* driven from VDDH and pulls clkb down within a few nanoseconds of the rising edge.
+xrfg rflagb enl welb VDD VSS control_nand2 nwidth=0.3u nlength=0.25u $ pulls rdhb and about 8 fF down through the pass gate, 0.7 uA at ss_cold, 0.8 nA off at ff
+xhrd rdhb rdh rflagb clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
+xhs0 hs0 hsb0 COL0 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
+xhs1 hs1 hsb1 COL1 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
+xhs2 hs2 hsb2 COL2 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
+xhs3 hs3 hsb3 COL3 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
 
-* Set completion only while SAE is high and every group reports done. CLK high clears it, so
-* SAE fires exactly once a read even when the pair resolved before the falling edge.
-xdoneg alldoneb DONE0 DONE1 DONE2 DONE3 VDD VSS control_nand4 nwidth=0.3u nlength=0.25u $ L=0.25 stack of four, 0.1 uA at ss_cold
-xsaeb saeb SAE VDD VSS control_inv nlength=0.25u $ only its fall matters, 0.35 uA at ss_cold
-xsetg set alldoneb saeb VDD VSS control_nor2 pwidth=0.5u $ PMOS stack lifts set in about 15 ns at ss_cold
-xcmp1 comp clki compb VDD VSS control_nor2 pwidth=0.5u $ as xsetg, reset side
-xcmp2 compb set comp VDD VSS control_nor2 nwidth=0.3u nlength=0.25u $ set side, NMOS at L=0.25 for 0.7 uA at ss_cold
+* held read flag
+XMP1 rdsel rdhb VDD VDD sg13_lv_pmos w=1u l=0.35u $ off in standby, 0.37 uA at ss_cold into 4 select gates and saen, 0.23 nA at ff
+XMN1 rdsel rdhb VSS VSS sg13_lv_nmos w=0.6u l=0.25u $ on in standby
 
-* read still running
-xrhg rhb rdh compb VDD VSS control_nand2 $ minimum size
-xrh rh rhb VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=0.3u $ SAE and PRE_B gates, about 5 fF, falls in 5 ns at ss_cold
+* Held selects, active low, one line a word into the 8 nor2 select pins of the muxes. The read
+* flag gates them, so in standby every line is high, which leaves every mux nor2 with both PMOS
+* off. Both PMOS then see no voltage and are widened freely, and only the NMOS stack leaks.
+XMP2 SELB0 hs0 VDD VDD sg13_lv_pmos w=2u l=0.18u $ no voltage across it in standby, 0.59 uA at ss_cold deselects 30 fF
+XMP3 SELB0 rdsel VDD VDD sg13_lv_pmos w=0.5u l=0.35u $ no voltage across it in standby, ends the selects when the read flag falls
+XMN2 SELB0 hs0 sel0 VSS sg13_lv_nmos w=1u l=0.25u $ 2.3 uA at ss_cold, off with XMN3 as a stack in standby
+XMN3 sel0 rdsel VSS VSS sg13_lv_nmos w=0.4u l=0.25u $ 0.94 uA at ss_cold, 1 nA off at ff only on the standby word
+XMP4 SELB1 hs1 VDD VDD sg13_lv_pmos w=2u l=0.18u $ as XMP2
+XMP5 SELB1 rdsel VDD VDD sg13_lv_pmos w=0.5u l=0.35u $ as XMP3
+XMN4 SELB1 hs1 sel1 VSS sg13_lv_nmos w=1u l=0.25u $ as XMN2
+XMN5 sel1 rdsel VSS VSS sg13_lv_nmos w=0.4u l=0.25u $ as XMN3
+XMP6 SELB2 hs2 VDD VDD sg13_lv_pmos w=2u l=0.18u $ as XMP2
+XMP7 SELB2 rdsel VDD VDD sg13_lv_pmos w=0.5u l=0.35u $ as XMP3
+XMN6 SELB2 hs2 sel2 VSS sg13_lv_nmos w=1u l=0.25u $ as XMN2
+XMN7 sel2 rdsel VSS VSS sg13_lv_nmos w=0.4u l=0.25u $ as XMN3
+XMP8 SELB3 hs3 VDD VDD sg13_lv_pmos w=2u l=0.18u $ as XMP2
+XMP9 SELB3 rdsel VDD VDD sg13_lv_pmos w=0.5u l=0.35u $ as XMP3
+XMN8 SELB3 hs3 sel3 VSS sg13_lv_nmos w=1u l=0.25u $ as XMN2
+XMN9 sel3 rdsel VSS VSS sg13_lv_nmos w=0.4u l=0.25u $ as XMN3
 
-* sense enable from the falling clock edge
-xsaeg saen clkb rh VDD VSS control_nand2 nwidth=0.6u nlength=0.18u pwidth=0.4u $ 0.3 uA stack at ss_cold into the 6 fF line stage
-xsae SAE saen VDD VSS control_inv nwidth=0.6u nlength=0.25u pwidth=1.5u plength=0.35u $ 16 footers and 4 output latches, about 20 fF, 0.35 nA off at ff
+* sense enable from the falling clock edge, saen = clkb nand rdsel
+XMP10 saen clkb VDD VDD sg13_lv_pmos w=1u l=0.35u $ no voltage across it in standby, ends SAE at the rising edge
+XMP11 saen rdsel VDD VDD sg13_lv_pmos w=0.5u l=0.35u $ no voltage across it in standby
+XMN10 saen clkb sen VSS sg13_lv_nmos w=1u l=0.25u $ on in standby, 2.3 uA at ss_cold
+XMN11 sen rdsel VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ the one device that leaks, 0.8 nA at ff, 0.7 uA at ss_cold
+xsaenb saenb saen VDD VSS control_inv $ minimum size, arms the completion latch long before DONE
+
+* Every group is done: a stack of four that is off as a whole in standby
+xdoneg alldoneb DONE0 DONE1 DONE2 DONE3 VDD VSS control_nand4 nwidth=0.6u nlength=0.35u $ L=0.35 stack of four, about 0.5 uA at ss_cold
+
+* Completion latch of two NAND gates, comp = alldoneb nand compb and compb = comp nand saenb.
+* It is cleared by saen rather than by the clock, so that saen has risen and holds SAE low
+* before comp falls, and SAE cannot glitch at the rising edge.
+XMP12 comp alldoneb VDD VDD sg13_lv_pmos w=1.5u l=0.35u $ off in standby, 0.55 uA at ss_cold sets comp, 0.35 nA at ff
+XMP13 comp compb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ holds only, off in standby
+XMN12 comp alldoneb cmid VSS sg13_lv_nmos w=0.5u l=0.25u $ on in standby
+XMN13 cmid compb VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ on in standby, clears comp within a few ns
+XMP14 compb comp VDD VDD sg13_lv_pmos w=0.3u l=0.18u $ on in standby
+XMP15 compb saenb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ off in standby, clears the latch
+XMN14 compb comp bmid VSS sg13_lv_nmos w=0.6u l=0.25u $ stack off as a whole in standby, locks the latch
+XMN15 bmid saenb VSS VSS sg13_lv_nmos w=0.6u l=0.25u $ as XMN14
+
+* SAE = saen nor comp, so that completion ends SAE three gates after the last DONE
+XMP16 sae_p comp VDD VDD sg13_lv_pmos w=2u l=0.18u $ on in standby, L=0.18 for the most current per gate area on comp
+XMP17 SAE saen sae_p VDD sg13_lv_pmos w=2u l=0.35u $ off in standby, 0.5 uA as a stack at ss_cold into 26 fF, 0.46 nA at ff
+XMN16 SAE saen VSS VSS sg13_lv_nmos w=1u l=0.25u $ no voltage across it in standby
+XMN17 SAE comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ no voltage across it in standby, 4.7 uA at ss_cold ends SAE
+
+* read still running in the low phase
+xrun rdrun rdhb comp VDD VSS control_nor2 nwidth=0.5u nlength=0.25u $ PMOS minimum, off in standby, rises long before the falling edge
 
 * Keep precharge off until SAE itself has fallen, so that precharge and the sense footers
-* never conduct together. RDEN turns it off at the start of a read, because the read flag
-* reaches rh through the hold latch only about 200 ns after the rising edge at ss_cold.
-xpreg pren RDEN rh SAE VDD VSS control_nor3 nwidth=0.3u nlength=0.18u pwidth=0.6u $ L=0.18 NMOS, 0.3 uA at ss_cold, 1.2 nA off at ff
-xpre PRE_B pren VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=2u plength=0.35u $ 48 precharge gates, 0.46 nA off at ff
+* never conduct together. RDEN turns it off at the start of a read, and rdrun bridges the
+* falling edge, where RDEN may fall before SAE rises.
+xpreg pren RDEN rdrun SAE VDD VSS control_nor3 nwidth=0.3u nlength=0.18u pwidth=3u plength=0.18u $ PMOS stack on in standby, L=0.18 for the most current per gate area, NMOS 1.2 nA off at ff
+xpre PRE_B pren VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=2u plength=0.35u $ NMOS on in standby, 7 uA at ss_cold into 48 precharge gates, PMOS 0.46 nA off at ff
 .ends control
 
 * Gates of the control block. Defaults are the minimum devices: NMOS at L=0.13 for the lowest off

@@ -3,10 +3,11 @@
 
 * enable inverter
 XMP1 saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ L 0.35: 0.37 uA/um at ss, 0.23 nA/um off at ff
-XMN1 saeb SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ off the data path, lowest leakage
+XMN1 saeb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.18u $ on the data path when the rail falls before SAE, 0.3 uA at ss_cold, 0.4 nA off at ff
 
-* The latch is set and reset by the falling rail only. Both rails are high when SAE rises,
-* so Q holds its old value until a rail falls and never glitches in a read of 0 after a 0.
+* The latch is set and reset by the falling rail only, so Q holds its old value until SAE is
+* high and a rail is low, and never glitches in a read of 0 after a 0. At ss_cold the rail
+* usually falls before SAE rises, so the enable inverter sits on the data path.
 
 * reset, a falling D pulls qb up
 XMP2 r_p saeb VDD VDD sg13_lv_pmos w=0.8u l=0.35u $ on through the read, so r_p is charged before D falls
@@ -29,9 +30,9 @@ XMN9 k_q DB VSS VSS sg13_lv_nmos w=0.6u l=0.25u $ on in standby, so its width co
 * Compare DONE against nodes that trail Q, so that Q has settled when DONE rises.
 * A read of 0 uses the inverse of Q, and a read of 1 the inverse of qb, which falls after Q.
 * Q itself crosses the NMOS threshold well before its last 10% at ff_hot.
-XMP10 qn Q VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum
+XMP10 qn Q VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ 0.11 uA at ss_cold into the completion stack
 XMN10 qn Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, lowest leakage
-XMP13 qbn qb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum, off in standby with Q low
+XMP13 qbn qb VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ as XMP10, off in standby with Q low
 XMN13 qbn qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, lowest leakage
 
 * rail inverters
@@ -41,13 +42,13 @@ XMP12 dbn DB VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum
 XMN12 dbn DB VSS VSS sg13_lv_nmos w=0.15u l=0.18u $ minimum, on in standby
 
 * completion pull-down, SAE and (qbn D dbn or qn DB dn)
-XMN20 c_s SAE VSS VSS sg13_lv_nmos w=0.3u l=0.18u $ four in series, doubled width keeps DONE within 80 ns of the rail at ss
-XMN21 c_1a D c_s VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
-XMN22 c_1b dbn c_1a VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
-XMN23 doneb qbn c_1b VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
-XMN24 c_0a DB c_s VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
-XMN25 c_0b dn c_0a VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
-XMN26 doneb qn c_0b VSS sg13_lv_nmos w=0.3u l=0.18u $ as XMN20
+XMN20 c_s SAE VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ four in series and off in standby, L=0.25 for 2.3 uA/um at ss
+XMN21 c_1a D c_s VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
+XMN22 c_1b dbn c_1a VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
+XMN23 doneb qbn c_1b VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
+XMN24 c_0a DB c_s VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
+XMN25 c_0b dn c_0a VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
+XMN26 doneb qn c_0b VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN20
 
 * completion pull-up
 XMP20 doneb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ resets DONE when SAE falls
@@ -59,6 +60,6 @@ XMP25 c_p DB VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum
 XMP26 c_p dn VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum
 
 * completion output
-XMP27 DONE doneb VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ drives the completion latch input
+XMP27 DONE doneb VDD VDD sg13_lv_pmos w=0.6u l=0.35u $ drives the NAND4 of the completion path, 0.07 nA more off at ff
 XMN27 DONE doneb VSS VSS sg13_lv_nmos w=0.15u l=0.18u $ minimum
 .ends

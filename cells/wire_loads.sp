@@ -32,7 +32,7 @@ XC2 SAE VSS cparasitic c=11f $ as XC1
 XC3 RDEN VSS cparasitic c=11f $ as XC1
 .ends phase_wires
 
-.subckt periphery_wires AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SEL0 SEL1 WREN VSS
+.subckt periphery_wires AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 WREN VSS
 XC1 AL0 VSS cparasitic c=4f $ 30 um from the input latches to the decoder
 XC2 AL1 VSS cparasitic c=4f $ as XC1
 XC3 AL2 VSS cparasitic c=4f $ as XC1
@@ -43,7 +43,9 @@ XC7 DL0 VSS cparasitic c=8f $ 70 um along the array foot to the write drivers
 XC8 DL1 VSS cparasitic c=8f $ as XC7
 XC9 DL2 VSS cparasitic c=8f $ as XC7
 XC10 DL3 VSS cparasitic c=8f $ as XC7
-XC11 SEL0 VSS cparasitic c=8f $ 70 um to the four column muxes
-XC12 SEL1 VSS cparasitic c=8f $ as XC11
-XC13 WREN VSS cparasitic c=18f $ 50 um along the word-line drivers and 100 um to the select and write drivers
+XC11 SELB0 VSS cparasitic c=8f $ 70 um to the four column muxes
+XC12 SELB1 VSS cparasitic c=8f $ as XC11
+XC13 SELB2 VSS cparasitic c=8f $ as XC11
+XC14 SELB3 VSS cparasitic c=8f $ as XC11
+XC15 WREN VSS cparasitic c=18f $ 50 um along the word-line drivers and 100 um to the select and write drivers
 .ends periphery_wires

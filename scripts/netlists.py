@@ -57,8 +57,8 @@ def top(split):
             lines.append(f".include {block}.sp")
     lines += [".include array.sp", ".include wire_loads.sp", "", f".subckt {name} {ports}"]
     lines += ["* control and decode",
-              f"xctl CLK EN WE {names('A', 6)} {names('D', 4)} {names('DONE', 4)} {names('AL', 6)} {names('DL', 4)} "
-              f"SEL0 SEL1 RDEN WREN SAE PRE_B {supplies['control']} VSS control",
+              f"xctl CLK EN WE {names('A', 6)} {names('D', 4)} {names('DONE', 4)} {names('COL', WORDS)} {names('AL', 6)} "
+              f"{names('DL', 4)} {names('SELB', WORDS)} RDEN WREN SAE PRE_B {supplies['control']} VSS control",
               f"xdec {names('AL', 6)} {names('ROW', ROWS)} {names('COL', WORDS)} {supplies['decoder']} VSS decoder", ""]
     lines.append("* word lines")
     for row in range(ROWS):
@@ -73,11 +73,11 @@ def top(split):
     lines.append("* read path, one group a bit")
     for group in range(GROUPS):
         pairs = " ".join(f"RBL{group * WORDS + word} RBLB{group * WORDS + word}" for word in range(WORDS))
-        lines.append(f"xmux{group} {pairs} SEL0 SEL1 MX{group} MXB{group} {supplies['column_mux']} VSS column_mux")
+        lines.append(f"xmux{group} {pairs} {names('SELB', WORDS)} MX{group} MXB{group} {supplies['column_mux']} VSS column_mux")
         lines.append(f"xol{group} MX{group} MXB{group} SAE QL{group} DONE{group} {supplies['output_latch']} VSS output_latch")
         lines.append(f"xls{group} QL{group} OE Q{group} {supplies['level_shifter']} VDDH VSS level_shifter")
     lines += ["", "* decoupling", f"xdcl {supplies['decoupling']} VSS decoupling", "xdch VDDH VSS decoupling", "",
-              "* estimated wiring of the periphery", f"xwper {names('AL', 6)} {names('DL', 4)} SEL0 SEL1 WREN VSS periphery_wires",
+              "* estimated wiring of the periphery", f"xwper {names('AL', 6)} {names('DL', 4)} {names('SELB', WORDS)} WREN VSS periphery_wires",
               f".ends {name}"]
     return "\n".join(lines) + "\n"
 

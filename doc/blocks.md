@@ -17,17 +17,17 @@ Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are
 
 | block | ports | function |
 |---|---|---|
-| decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. |
+| decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. COL feeds the column-select drivers and the hold latches in control. |
 | wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN. The line PMOS takes its source from EN, so the enable itself lifts the selected line and the PMOS sees no voltage in standby. RWL rows take EN = RDEN, WWL rows EN = WREN. |
 | column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), built as the word-line driver and sized for 128 gates. |
 | write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1. Both high otherwise. |
-| control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 AL0 ... AL5 DL0 ... DL3 SEL0 SEL1 RDEN WREN SAE PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches (SEL and the held read flag), phase signals and completion. |
+| control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 COL0 ... COL3 AL0 ... AL5 DL0 ... DL3 SELB0 ... SELB3 RDEN WREN SAE PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches for the decoded column (instances `xhs0` to `xhs3`, storage nets `hs0` to `hs3`) and the read flag, phase signals and completion (storage net `comp`). SELB<w> falls in the high phase of a read of word w and holds through its low phase. Every SELB is high in writes and in standby. |
 
 ## Output path
 
 | block | ports | function |
 |---|---|---|
-| column_mux | IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 S0 S1 OUT OUTB VDD VSS | sg13g2_stdcell 4:1 mux of both rails. S1 S0 = w selects IN<w> and INB<w>. |
+| column_mux | IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 SB0 SB1 SB2 SB3 OUT OUTB VDD VSS | sg13g2_stdcell 4:1 mux of both rails, with no select decoding of its own. SB<w> low selects IN<w> and INB<w>. With every SB high, OUT and OUTB are high. |
 | output_latch | D DB SAE Q DONE VDD VSS | Transparent while SAE is high. DONE is high when SAE is high, D and DB differ and Q equals D. |
 | level_shifter | IN OE OUT VDD VDDH VSS | Wilson current-mirror shifter with an rsil limit and a VDDH output inverter. OE low holds OUT low and stops all current. |
 | decoupling | PLUS MINUS | cap_cmim. One instance on VDD, one on VDDH. |
