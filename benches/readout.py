@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the whole-macro benches, read from what ngspice wrote in the run folder."""
 
+import bisect
 import json
 import math
 import os
@@ -76,9 +77,9 @@ def value_at(times, values, moment):
 def crossings(times, values, level, start, stop):
     """[(time, 'rise' or 'fall')] of every crossing of level between start and stop."""
     found = []
-    for index in range(1, len(times)):
-        if times[index] < start or times[index - 1] > stop:
-            continue
+    for index in range(max(1, bisect.bisect_left(times, start)), len(times)):
+        if times[index - 1] > stop:
+            break
         before, after = values[index - 1] - level, values[index] - level
         if (before < 0) != (after < 0):
             moment = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
@@ -92,6 +93,93 @@ def peak(times, values, start, stop):
     if not chosen:
         raise ReadoutError(f"no sample between {start:.4g} s and {stop:.4g} s")
     return max(chosen)
+
+
+def trace(waves, name):
+    if name not in waves:
+        raise ReadoutError(f"the record lacks {name}")
+    return waves[name]
+
+
+def stretches(times, conditions, start, stop):
+    """[(begin, end)] between start and stop in which every (values, level, above) condition holds."""
+    if stop <= start:
+        return []
+    breaks = {start, stop}
+    for values, level, _ in conditions:
+        breaks.update(moment for moment, _ in crossings(times, values, level, start, stop))
+    breaks = sorted(breaks)
+    found = []
+    for begin, end in zip(breaks, breaks[1:]):
+        middle = (begin + end) / 2
+        if all((value_at(times, values, middle) > level) == above for values, level, above in conditions):
+            if found and found[-1][1] == begin:
+                found[-1] = (found[-1][0], end)
+            else:
+                found.append((begin, end))
+    return found
+
+
+def clock_edge(times, clock, level, start, stop, sense):
+    edges = [moment for moment, kind in crossings(times, clock, level, start, stop) if kind == sense]
+    if not edges:
+        raise ReadoutError(f"CLK does not {sense} between {start:.4g} s and {stop:.4g} s")
+    return edges[0]
+
+
+def select_margin(expected, waves, tclk, vdd, vddh):
+    """Smallest time, in s, from the mux outputs of every group matching the selected column to the rise of SAE."""
+    times, clock, sense = waves["time"], trace(waves, "clk"), trace(waves, "sae")
+    worst = None
+    for read in expected["reads"]:
+        rise = clock_edge(times, clock, vddh / 2, read["cycle"] * tclk, (read["cycle"] + 1) * tclk, "rise")
+        stop = min(read["sample_tclk"] * tclk, times[-1])
+        fires = [moment for moment, kind in crossings(times, sense, vdd / 2, rise, stop) if kind == "rise"]
+        # A read whose SAE never rises counts as a mismatch through its whole window.
+        if not fires:
+            margin = rise - stop
+        else:
+            fire, last_end, late = fires[0], rise, 0.0
+            word = read["address"] % WORDS
+            for group in range(BITS):
+                for output, rail in ((f"mx{group}", f"rbl{BITS * group + word}"), (f"mxb{group}", f"rblb{BITS * group + word}")):
+                    # Only a falling rail carries data, so a mux output below half VDD over a high rail is wrong.
+                    wrong = stretches(times, [(trace(waves, output), vdd / 2, False), (trace(waves, rail), vdd / 2, True)], rise, stop)
+                    for begin, end in wrong:
+                        if begin <= fire < end:
+                            late = max(late, end - fire)
+                        elif end <= fire:
+                            last_end = max(last_end, end)
+            margin = -late if late > 0 else fire - last_end
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise ReadoutError("the expected data holds no read")
+    return worst
+
+
+def recovery(expected, waves, tclk, vdd, vddh):
+    """Smallest time, in s, from the last bitline back within 10% of VDD to the next rising edge of CLK."""
+    times, clock = waves["time"], trace(waves, "clk")
+    rails = [trace(waves, f"{side}{column}") for side in ("rbl", "rblb") for column in range(WORDS * BITS)]
+    level = 0.9 * vdd
+    worst = None
+    for read in expected["reads"]:
+        fall = clock_edge(times, clock, vddh / 2, (read["cycle"] + 0.75) * tclk, (read["cycle"] + 1.25) * tclk, "fall")
+        rise = clock_edge(times, clock, vddh / 2, fall, fall + tclk, "rise")
+        back, late = fall, 0.0
+        for rail in rails:
+            if value_at(times, rail, rise) < level:
+                returns = [moment for moment, kind in crossings(times, rail, level, rise, times[-1]) if kind == "rise"]
+                late = max(late, (returns[0] if returns else times[-1]) - rise)
+            else:
+                low = stretches(times, [(rail, level, False)], fall, rise)
+                if low:
+                    back = max(back, low[-1][1])
+        margin = -late if late > 0 else rise - back
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise ReadoutError("the expected data holds no read")
+    return worst
 
 
 def load_expected(name):
@@ -176,7 +264,7 @@ def read_windows(expected, tclk):
 
 
 def access_figures(folder):
-    """Access time, errors and the SAE pulse of every read."""
+    """Access time, errors, the SAE pulse, the select margin and the bitline recovery of every read."""
     expected = load_expected("access")
     measures = read_measures(folder / "run.log")
     waves = read_waves(folder / "access_waves.txt")
@@ -209,7 +297,9 @@ def access_figures(folder):
         raise ReadoutError("no read changed Q, so no access time was seen")
     figures = {"access_ns": round(slowest * 1e9, 3),
                "errors": read_errors(expected, waves, tclk, vddh),
-               "sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses)}
+               "sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses),
+               "select_margin_ns": round(select_margin(expected, waves, tclk, vdd, vddh) * 1e9, 3),
+               "recovery_ns": round(recovery(expected, waves, tclk, vdd, vddh) * 1e9, 3)}
     if margins:
         figures["sae_margin_ns"] = round(min(margins) * 1e9, 3)
     return figures

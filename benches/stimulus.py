@@ -104,27 +104,32 @@ def initial_states(contents, instances=("xdut",)):
 
 
 def array_sequence():
-    """Checkerboard and inverse on rows 0, 6, 9 and 15, then one-hot words on row 3."""
+    """Checkerboard over its inverse on rows 0, 6, 9 and 15, one-hot words on row 3, and a write, write, read on row 10."""
     rows = [0, 6, 9, 15]
-    contents = {row * WORDS + word: checkerboard(row, word, inverse=row not in rows) for row in range(ROWS) for word in range(WORDS)}
-    # written rows start inverted, so that every first write flips its cells
-    for row in rows:
-        for word in range(WORDS):
-            contents[row * WORDS + word] = checkerboard(row, word, inverse=True)
+    contents = {row * WORDS + word: checkerboard(row, word, inverse=True) for row in range(ROWS) for word in range(WORDS)}
     sequence = Sequence(contents)
     start = dict(sequence.contents)
     sequence.idle()
-    for inverse in (False, True):
-        for row in rows:
-            for word in range(WORDS):
-                sequence.write(row * WORDS + word, checkerboard(row, word, inverse))
-        for row in rows:
-            for word in range(WORDS):
-                sequence.read(row * WORDS + word)
+
+    # write the checkerboard, which flips every cell of the four rows, and read it back
+    for row in rows:
+        for word in range(WORDS):
+            sequence.write(row * WORDS + word, checkerboard(row, word))
+    for row in rows:
+        for word in range(WORDS):
+            sequence.read(row * WORDS + word)
+
+    # write one bit a word, so that crossed data bits or a stuck mux select show
     for word in range(WORDS):
         sequence.write(3 * WORDS + word, 1 << word)
     for word in range(WORDS):
         sequence.read(3 * WORDS + word)
+
+    # Write two words of one row with opposite data, then read the first. A column select that
+    # lingers from the first write would put the second word's data into it as well.
+    sequence.write(10 * WORDS + 1, 0b1010)
+    sequence.write(10 * WORDS + 2, 0b0101)
+    sequence.read(10 * WORDS + 1)
     sequence.idle()
     return sequence, start
 
@@ -160,7 +165,7 @@ def energy_sequence():
 
 
 LATCH_NODES = (["xctl.enlb", "xctl.welb"] + [f"xctl.alb{bit}" for bit in range(6)] + [f"xctl.dlb{bit}" for bit in range(4)]
-               + ["xctl.rdhb", "xctl.hs0", "xctl.hs1", "xctl.comp"] + [f"xol{group}.qb" for group in range(4)])
+               + ["xctl.rdhb"] + [f"xctl.hs{line}" for line in range(WORDS)] + ["xctl.comp"] + [f"xol{group}.qb" for group in range(4)])
 
 
 def leakage_sequence(seed):

@@ -36,6 +36,28 @@ def step_wave(times, edges, start_level, high):
     return values
 
 
+def quiet_rails(times):
+    """Every bitline and mux output held at VDD."""
+    names = [f"{side}{column}" for side in ("rbl", "rblb") for column in range(16)]
+    names += [f"{side}{group}" for side in ("mx", "mxb") for group in range(4)]
+    return {name: [VDD] * len(times) for name in names}
+
+
+def read_record(edges, end=4.7e-6):
+    """Clock with edges every 500 ns, SAE and rails given as {name: (start level, edge times)}."""
+    times = [index * 1e-9 for index in range(int(round(end / 1e-9)) + 1)]
+    waves = {"time": times, "clk": step_wave(times, [k * 0.5e-6 for k in range(1, int(end / 0.5e-6) + 1)], 0, VDDH)}
+    waves.update(quiet_rails(times))
+    for name, (level, moments) in edges.items():
+        waves[name] = step_wave(times, moments, level, VDD)
+    return waves
+
+
+def two_reads(first_address=6, second_address=6):
+    return {"cycles": 5, "reads": [{"cycle": 1, "address": first_address, "data": 0, "sample_tclk": 3},
+                                   {"cycle": 3, "address": second_address, "data": 0, "sample_tclk": 5}]}
+
+
 def test_crossing_time_and_direction():
     times = [0.0, 1e-9, 2e-9, 3e-9]
     rising = readout.crossings(times, [0.0, 0.0, 1.0, 1.0], 0.5, 0, 3e-9)
@@ -102,6 +124,7 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
     times = [index * 1e-9 for index in range(0, 3500)]
     clock_edges = [0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
     waves = {"time": times, "clk": step_wave(times, clock_edges, 0, VDDH)}
+    waves.update(quiet_rails(times))
     for bit in range(4):
         waves[f"q{bit}"] = step_wave(times, [2.12e-6], 0, VDDH)
     waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
@@ -119,11 +142,15 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
     assert figures["sae_pulses_min"] == figures["sae_pulses_max"] == 1
     # SAE is 190 ns wide, the latch follows its input 30 ns later
     assert figures["sae_margin_ns"] == pytest.approx(160, abs=1)
+    # MX0 sits low over a high RBL0 until 40 ns after SAE rises; the rails never fall
+    assert figures["select_margin_ns"] == pytest.approx(-40, abs=0.01)
+    assert figures["recovery_ns"] == pytest.approx(500, abs=0.01)
 
 
 def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
     times = [index * 1e-9 for index in range(0, 3500)]
     waves = {"time": times, "clk": step_wave(times, [0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6], 0, VDDH)}
+    waves.update(quiet_rails(times))
     for bit in range(4):
         waves[f"q{bit}"] = [0.0] * len(times)
     waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
@@ -154,3 +181,94 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         readout.need(readout.read_measures(tmp_path / "run.log"), "tclk_s")
     with pytest.raises(readout.ReadoutError):
         readout.need(readout.read_measures(tmp_path / "run.log"), "vdd_v")
+
+
+def test_select_margin_from_last_mismatch_to_sae():
+    # address 6 selects column 2 of each group; CLK rises at 1.5 us and falls at 2 us
+    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]),
+             "mx1": (0, [1.62e-6, 1.8e-6]), "rbl6": (1, [1.75e-6]),
+             "mxb3": (0, [1.58e-6])}
+    waves = read_record(edges)
+    expected = two_reads()
+    # the stale MX1 ends at 1.6205 us, SAE rises at 2.0505 us; the second read is clean from 3.5 us
+    assert readout.select_margin(expected, waves, TCLK, VDD, VDDH) == pytest.approx(430e-9, abs=1e-11)
+
+
+def test_select_margin_takes_the_latest_group_in_either_order():
+    for late, early in (("mx1", "mxb3"), ("mxb3", "mx1")):
+        edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), late: (0, [1.7e-6]), early: (0, [1.6e-6])}
+        waves = read_record(edges)
+        assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(350e-9, abs=1e-11)
+
+
+def test_select_margin_takes_the_worse_read_in_either_order():
+    for first, second in ((1.7e-6, 3.6e-6), (1.6e-6, 3.7e-6)):
+        edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "mx0": (0, [first, 3.5e-6 - 1e-9, second])}
+        waves = read_record(edges)
+        # the worse read leaves 350 ns either way, measured from the crossing half way up each 1 ns ramp
+        assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(350e-9, abs=1e-11)
+
+
+def test_select_margin_is_negative_while_a_mismatch_outlasts_sae():
+    # MXB2 follows column 9's falling RBLB for address 1; the selected RBLB9 is high, so it is wrong until 2.15 us
+    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "mxb2": (1, [1.9e-6, 2.15e-6])}
+    waves = read_record(edges)
+    assert readout.select_margin(two_reads(1, 1), waves, TCLK, VDD, VDDH) == pytest.approx(-100e-9, abs=1e-11)
+    # a mismatch that lasts to the end of the window counts the whole rest of it
+    edges["mxb2"] = (1, [1.9e-6])
+    waves = read_record(edges)
+    assert readout.select_margin(two_reads(1, 1), waves, TCLK, VDD, VDDH) == pytest.approx(-(3e-6 - 2.0505e-6), abs=1e-11)
+
+
+def test_select_margin_ignores_a_mux_output_that_follows_its_rail():
+    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "rbl10": (1, [1.75e-6, 2.3e-6]), "mx2": (1, [1.8e-6, 2.4e-6])}
+    waves = read_record(edges)
+    # no mismatch at all, so the margin runs from the rising edge at 1.5005 us
+    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(550e-9, abs=1e-11)
+
+
+def test_recovery_from_last_rail_back_to_next_rise():
+    # CLK falls at 2 us and rises again at 2.5 us; a 1 ns ramp reaches 90% of VDD 0.9 ns after its edge
+    for late, early in (("rbl5", "rblb9"), ("rblb9", "rbl5")):
+        edges = {late: (1, [1.7e-6, 2.2e-6]), early: (1, [1.7e-6, 2.1e-6])}
+        waves = read_record(edges)
+        assert readout.recovery(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(2.5005e-6 - 2.2009e-6, abs=1e-11)
+
+
+def test_recovery_takes_the_worse_read_in_either_order():
+    for first, second in ((2.2e-6, 4.1e-6), (2.1e-6, 4.2e-6)):
+        edges = {"rbl0": (1, [1.7e-6, first, 3.7e-6, second])}
+        waves = read_record(edges)
+        assert readout.recovery(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(299.6e-9, abs=1e-11)
+
+
+def test_recovery_is_negative_when_a_rail_is_late():
+    edges = {"rblb15": (1, [1.7e-6, 2.6e-6])}
+    waves = read_record(edges)
+    assert readout.recovery(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(-(2.6009e-6 - 2.5005e-6), abs=1e-11)
+    # a rail that never comes back counts until the end of the record
+    edges = {"rblb15": (1, [1.7e-6])}
+    waves = read_record(edges)
+    assert readout.recovery(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(-(4.7e-6 - 2.5005e-6), abs=1e-11)
+
+
+def test_select_margin_and_recovery_need_every_trace():
+    waves = read_record({})
+    del waves["rblb12"]
+    with pytest.raises(readout.ReadoutError):
+        readout.recovery(two_reads(), waves, TCLK, VDD, VDDH)
+    with pytest.raises(readout.ReadoutError):
+        readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    waves = read_record({})
+    del waves["mxb1"]
+    with pytest.raises(readout.ReadoutError):
+        readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    # a clock stuck low has no edge to measure from
+    waves = read_record({})
+    waves["clk"] = [0.0] * len(waves["time"])
+    with pytest.raises(readout.ReadoutError):
+        readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    with pytest.raises(readout.ReadoutError):
+        readout.recovery(two_reads(), waves, TCLK, VDD, VDDH)
+    with pytest.raises(readout.ReadoutError):
+        readout.recovery({"cycles": 1, "reads": []}, read_record({}), TCLK, VDD, VDDH)
