@@ -2,12 +2,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/kunzite.toml
+COLUMN := signoff/column.toml
 BENCH ?= access
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 STAMP := build/.setup
 
-.PHONY: all typical test unit netlists check-generated bench gmid signoff pending clean
+.PHONY: all typical test unit netlists check-generated bench gmid gds signoff pending clean
 
 all: typical
 
@@ -22,6 +23,7 @@ $(STAMP): requirements.txt
 netlists: $(STAMP)
 	$(PYTHON) scripts/netlists.py
 	$(PYTHON) benches/stimulus.py
+	$(PYTHON) benches/pattern.py
 
 # Fail where a committed generated file differs from what its generator writes now
 check-generated: netlists
@@ -43,8 +45,14 @@ unit: $(STAMP)
 gds: $(STAMP)
 	$(PYTHON) scripts/draw_column.py
 
+# Sign off the drawn column beside the macro. Its log is printed once the macro's run ends,
+# so that the two tables do not interleave.
 signoff: netlists gds
-	signoff run $(CONFIG) -j $(JOBS)
+	@signoff run $(COLUMN) -j 2 > build/column_signoff.log 2>&1 & column=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); macro=$$?; \
+	wait $$column; drawn=$$?; \
+	echo; echo "signoff run $(COLUMN)"; cat build/column_signoff.log; \
+	exit $$(( macro || drawn ))
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -3,7 +3,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/column.sp
-.include ../cells/wire_loads.sp
 .param vdd=0.5 vddh=1.2
 
 * supplies
@@ -38,11 +37,9 @@ xcolumn2 high high idle rbl2 rblb2 vgnd2 pre_b sae rden
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + vdd vss column
 
-* wire loads and column-mux inputs
-xwires1 rbl1 rblb1 high high vgnd1 vss column_wires
+* column-mux inputs; the drawn column carries its own wiring
 xmux1 out1 rbl1 vss vss vss vss vss vdd vss sg13g2_mux4_1
 xmux1b outb1 rblb1 vss vss vss vss vss vdd vss sg13g2_mux4_1
-xwires2 rbl2 rblb2 high high vgnd2 vss column_wires
 xmux2 out2 rbl2 vss vss vss vss vss vdd vss sg13g2_mux4_1
 xmux2b outb2 rblb2 vss vss vss vss vss vdd vss sg13g2_mux4_1
 

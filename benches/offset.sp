@@ -3,7 +3,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/column.sp
-.include ../cells/wire_loads.sp
 .param vdd=0.5 vddh=1.2
 .param difference=0
 
@@ -24,7 +23,6 @@ xcolumn high high idle rbl rblb vgnd high sae idle
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + vdd vss column
-xwires rbl rblb high high vgnd vss column_wires
 xmux out rbl vss vss vss vss vss vdd vss sg13g2_mux4_1
 xmuxb outb rblb vss vss vss vss vss vdd vss sg13g2_mux4_1
 

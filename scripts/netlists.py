@@ -29,10 +29,7 @@ def array():
         lines.append(f"xcol{column} WBL{group} WBLB{group} WCS{word} RBL{column} RBLB{column} VGND{group} PRE_B SAE RDEN "
                      f"{names('RWL', ROWS)} {names('WWL', ROWS)} VDD VSS column")
     lines.append("")
-    lines.append("* estimated wiring")
-    for column in range(COLUMNS):
-        group = column // WORDS
-        lines.append(f"xwcol{column} RBL{column} RBLB{column} WBL{group} WBLB{group} VGND{group} VSS column_wires")
+    lines.append("* estimated wiring outside the drawn columns")
     for row in range(ROWS):
         lines.append(f"xwrow{row} RWL{row} WWL{row} VSS row_wires")
     for word in range(WORDS):
