@@ -31,11 +31,11 @@ check-generated: netlists
 	  { git diff --stat -- cells tests/cases; echo "generated files are stale: commit what the generators wrote"; exit 1; }
 
 # Whole macro at typical: the short access bench
-typical: netlists
+typical: netlists gds
 	signoff sim $(CONFIG) access --corner tt -j $(JOBS)
 
 # One bench at one corner: make bench BENCH=column CORNER=ss_cold
-bench: netlists
+bench: netlists gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 unit: $(STAMP)

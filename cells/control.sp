@@ -13,10 +13,10 @@ xina2 ab2 A2 VDD VSS control_inv pwidth=0.5u $ as xina0
 xina3 ab3 A3 VDD VSS control_inv pwidth=0.5u $ as xina0
 xina4 ab4 A4 VDD VSS control_inv pwidth=0.5u $ as xina0
 xina5 ab5 A5 VDD VSS control_inv pwidth=0.5u $ as xina0
-xind0 db0 D0 VDD VSS control_inv $ minimum size
-xind1 db1 D1 VDD VSS control_inv $ minimum size
-xind2 db2 D2 VDD VSS control_inv $ minimum size
-xind3 db3 D3 VDD VSS control_inv $ minimum size
+xind0 db0 D0 VDD VSS control_inv pwidth=0.5u $ as xina0, NMOS has 1.2 V of gate drive when on
+xind1 db1 D1 VDD VSS control_inv pwidth=0.5u $ as xind0
+xind2 db2 D2 VDD VSS control_inv pwidth=0.5u $ as xind0
+xind3 db3 D3 VDD VSS control_inv pwidth=0.5u $ as xind0
 
 * buffer the clock
 xclki clki clkb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=3u plength=0.35u $ NMOS on in standby ends the phase, PMOS 1.1 uA at ss_cold into 30 fF of phase gates
@@ -28,8 +28,9 @@ xopen open clki RDEN WREN VDD VSS control_nor3 pwidth=1u $ PMOS stack of three, 
 xlgb lgb open VDD VSS control_inv nwidth=0.6u nlength=0.25u pwidth=0.3u $ NMOS 1.4 uA at ss_cold into 12 latch gates
 xlg lg lgb VDD VSS control_inv nwidth=0.3u pwidth=1.5u $ PMOS 0.55 uA at ss_cold into 12 latch gates
 
-* Input latches, storing the pin level inverted on the first node. The address latches pass
-* into the 1 um AL inverter gates, so their pass devices are wider. Both are on in standby.
+* Input latches, storing the pin level inverted on the first node. The pass devices are on in
+* standby and see no voltage there, so the address and data latches widen them at no leakage
+* cost. A minimum NMOS pass device is too slow at ss_cold once mismatch shifts its threshold.
 xlen enlb enl enb lg lgb VDD VSS control_latch
 xlwe welb wel web lg lgb VDD VSS control_latch
 xla0 alb0 na0 ab0 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
@@ -38,10 +39,10 @@ xla2 alb2 na2 ab2 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5
 xla3 alb3 na3 ab3 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
 xla4 alb4 na4 ab4 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
 xla5 alb5 na5 ab5 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
-xld0 dlb0 nd0 db0 lg lgb VDD VSS control_latch
-xld1 dlb1 nd1 db1 lg lgb VDD VSS control_latch
-xld2 dlb2 nd2 db2 lg lgb VDD VSS control_latch
-xld3 dlb3 nd3 db3 lg lgb VDD VSS control_latch
+xld0 dlb0 nd0 db0 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u $ sigma of the NMOS threshold 14 mV against 28 mV at minimum size
+xld1 dlb1 nd1 db1 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u $ as xld0
+xld2 dlb2 nd2 db2 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u $ as xld0
+xld3 dlb3 nd3 db3 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u $ as xld0
 
 * address and data outputs
 xoa0 AL0 alb0 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ 13 fF of decoder inputs and wire, 0.7 uA down and 0.37 uA up at ss_cold
@@ -50,14 +51,14 @@ xoa2 AL2 alb2 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.
 xoa3 AL3 alb3 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
 xoa4 AL4 alb4 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
 xoa5 AL5 alb5 VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1u plength=0.35u $ as xoa0
-xod0 DL0 dlb0 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ one write driver, about 2 fF
-xod1 DL1 dlb1 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
-xod2 DL2 dlb2 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
-xod3 DL3 dlb3 VDD VSS control_inv nwidth=0.3u pwidth=0.3u $ as xod0
+xod0 DL0 dlb0 VDD VSS control_inv nwidth=0.2u nlength=0.25u pwidth=0.6u plength=0.35u $ one write driver and 2 fF of wire, 0.35 uA down and 0.2 uA up at ss_cold, 0.5 nA off at ff
+xod1 DL1 dlb1 VDD VSS control_inv nwidth=0.2u nlength=0.25u pwidth=0.6u plength=0.35u $ as xod0
+xod2 DL2 dlb2 VDD VSS control_inv nwidth=0.2u nlength=0.25u pwidth=0.6u plength=0.35u $ as xod0
+xod3 DL3 dlb3 VDD VSS control_inv nwidth=0.2u nlength=0.25u pwidth=0.6u plength=0.35u $ as xod0
 
 * read and write enables
-xrdg rdenb clki enl welb VDD VSS control_nand3 nwidth=1u nlength=0.25u pwidth=2u $ L=0.25 stack is off as a whole in standby, 0.8 uA at ss_cold, PMOS on in standby
-xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=4u plength=0.35u $ 16 VGND legs, 16 RWL enables and the selected RWL, about 60 fF, 0.9 nA off at ff
+xrdg rdenb clki enl welb VDD VSS control_nand3 nwidth=2u nlength=0.25u pwidth=2u $ L=0.25 stack is off as a whole in standby, 1.6 uA at ss_cold into the 10 um RDEN PMOS, PMOS on in standby
+xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=10u plength=0.35u $ 16 VGND legs, 16 RWL enables, the selected RWL and 70 fF of drawn wiring, about 170 fF, 3.5 uA at ss_cold, 2.3 nA off at ff
 xwrg wrenb clki enl wel VDD VSS control_nand3 nwidth=1.5u nlength=0.25u pwidth=3u $ as xrdg, 1.2 uA at ss_cold
 xwren WREN wrenb VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0.35u $ 20 line enables, 4 write drivers and the selected WWL and WCS, about 200 fF, 1.4 nA off at ff
 
@@ -118,8 +119,8 @@ XMN14 compb comp bmid VSS sg13_lv_nmos w=0.6u l=0.25u $ stack off as a whole in 
 XMN15 bmid saenb VSS VSS sg13_lv_nmos w=0.6u l=0.25u $ as XMN14
 
 * SAE = saen nor comp, so that completion ends SAE three gates after the last DONE
-XMP16 sae_p comp VDD VDD sg13_lv_pmos w=2u l=0.18u $ on in standby, L=0.18 for the most current per gate area on comp
-XMP17 SAE saen sae_p VDD sg13_lv_pmos w=2u l=0.35u $ off in standby, 0.5 uA as a stack at ss_cold into 26 fF, 0.46 nA at ff
+XMP16 sae_p comp VDD VDD sg13_lv_pmos w=4u l=0.18u $ on in standby, L=0.18 for the most current per gate area on comp
+XMP17 SAE saen sae_p VDD sg13_lv_pmos w=4u l=0.35u $ off in standby, 1 uA as a stack at ss_cold into 16 footers and 56 fF of drawn wiring, 0.9 nA at ff
 XMN16 SAE saen VSS VSS sg13_lv_nmos w=1u l=0.25u $ no voltage across it in standby
 XMN17 SAE comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ no voltage across it in standby, 4.7 uA at ss_cold ends SAE
 
@@ -129,8 +130,8 @@ xrun rdrun rdhb comp VDD VSS control_nor2 nwidth=0.5u nlength=0.25u $ PMOS minim
 * Keep precharge off until SAE itself has fallen, so that precharge and the sense footers
 * never conduct together. RDEN turns it off at the start of a read, and rdrun bridges the
 * falling edge, where RDEN may fall before SAE rises.
-xpreg pren RDEN rdrun SAE VDD VSS control_nor3 nwidth=0.3u nlength=0.18u pwidth=3u plength=0.18u $ PMOS stack on in standby, L=0.18 for the most current per gate area, NMOS 1.2 nA off at ff
-xpre PRE_B pren VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=2u plength=0.35u $ NMOS on in standby, 7 uA at ss_cold into 48 precharge gates, PMOS 0.46 nA off at ff
+xpreg pren RDEN rdrun SAE VDD VSS control_nor3 nwidth=0.6u nlength=0.18u pwidth=3u plength=0.18u $ PMOS stack on in standby, L=0.18 for the most current per gate area, NMOS 2.4 nA off at ff into the 6 um PRE_B PMOS
+xpre PRE_B pren VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0.35u $ NMOS on in standby, 7 uA at ss_cold into 48 precharge gates and 58 fF of drawn wiring, PMOS 2.2 uA at ss_cold, 1.4 nA off at ff
 .ends control
 
 * Gates of the control block. Defaults are the minimum devices: NMOS at L=0.13 for the lowest off

@@ -1,22 +1,23 @@
 * Write driver
 .subckt write_driver WBL WBLB D WREN VDD VSS
 
-* data and enable complements
-XMP1 db D VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum size, 0.23 nA/um off at ff
-XMN1 db D VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size, 0.56 nA/um off at ff
-XMP2 wrenb WREN VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ as XMP1
-XMN2 wrenb WREN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMN1
+* Data and enable complements. Below threshold a 30 mV shift of a minimum NMOS (sigma 28 mV)
+* costs a factor of about 2.7, so the stages that start a write take L=0.25.
+XMP1 db D VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ 0.1 uA at ss_cold, 0.07 nA off at ff
+XMN1 db D VSS VSS sg13_lv_nmos w=0.15u l=0.25u $ 0.26 uA at ss_cold, sigma 20 mV, 0.4 nA off at ff
+XMP2 wrenb WREN VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ on in standby, ends the write
+XMN2 wrenb WREN VSS VSS sg13_lv_nmos w=0.2u l=0.25u $ off in standby, 0.35 uA at ss_cold, sigma 17 mV, 0.5 nA off at ff
 
 * Gate each data device with WREN as well, so that in standby both devices of each stack are off.
 * The stack effect then cuts the pull-down leakage at ff_hot by about three.
-XMP3 n1 D VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ zero low only while writing a 0
-XMP4 zero wrenb n1 VDD sg13_lv_pmos w=0.3u l=0.35u $ stack of two lifts the 0.6 um gate in about 20 ns at ss_cold
+XMP3 n1 D VDD VDD sg13_lv_pmos w=0.6u l=0.35u $ zero high only while writing a 0, as wide as XMP4
+XMP4 zero wrenb n1 VDD sg13_lv_pmos w=0.6u l=0.35u $ stack of two lifts the 0.6 um gate 12 to 17 ns after wrenb at ss_cold, 0.14 nA off at ff
 XMN3 zero D VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
-XMN4 zero wrenb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
-XMP5 n2 db VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ one high only while writing a 1
-XMP6 one wrenb n2 VDD sg13_lv_pmos w=0.3u l=0.35u $ as XMP4
+XMN4 zero wrenb VSS VSS sg13_lv_nmos w=0.15u l=0.18u $ on in standby with no voltage across it, clears zero at the falling edge
+XMP5 n2 db VDD VDD sg13_lv_pmos w=0.6u l=0.35u $ one high only while writing a 1, as wide as XMP6
+XMP6 one wrenb n2 VDD sg13_lv_pmos w=0.6u l=0.35u $ as XMP4
 XMN5 one db VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
-XMN6 one wrenb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
+XMN6 one wrenb VSS VSS sg13_lv_nmos w=0.15u l=0.18u $ as XMN4
 
 * WBL pull-down and hold
 XMN7 WBL zero s1 VSS sg13_lv_nmos w=0.6u l=0.25u $ 55 uS/um at sf_cold, stack of two is 61 kOhm, 5 mV at the 86 nA trip current

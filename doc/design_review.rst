@@ -85,3 +85,67 @@ Before circuit work, concrete cases were worked through the architecture by read
      - The column bench runs with seeded mismatch samples at ss_cold, and the sense offset is measured.
      - column bench with samples at ss_cold (``errors``, ``swing_pct``); offset bench
      - CI run at commit f809ca8: 20 samples at ss_cold, no read error, smallest swing 82.1 % of VDD; sense offset mean -4.3 mV, sigma 13.2 mV over 20 samples. No whole-macro run with mismatch yet (pending)
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and pending list were read, and the access bench was run at ss_cold with the select, rail, completion and precharge nodes saved (L1 to L4). A second reading of the revised plan worked cases through the new select path, the low-phase budget and the run time (L5 to L8). The result column gives what the named run printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 18 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - L1
+     - Read of address 0 after a write to address 62 at ss_cold. The held SEL[1:0] settled 276 ns after the rising edge and the mux's own select decoding took 300 to 400 ns more, so the mux passed column 2's falling rail and the read returned 0000 against 1111.
+     - high
+     - The column select is decoded in the low phase, held by four latches that are transparent while CLK is high, and driven as four active-low lines (SELB0 to SELB3) straight onto the mux's nor2 inputs. The mux has no select decoding of its own.
+     - access bench at every corner, ``select_margin_ns`` (mux outputs passing only the selected column's falling rail, to the rise of SAE), at least 0
+     - RESULT_L1
+   * - L2
+     - The read's low phase at ss_cold was never budgeted. Completion took 106 ns from DONE to SAE low and 64 ns more to PRE_B low, and after a late completion the next read started from unprecharged bitlines.
+     - high
+     - Completion ends SAE three gates after the last DONE (NAND4, a NAND completion latch cleared by the next rising edge, and a NOR2 final SAE stage), and PRE_B falls two gates after SAE.
+     - access bench at every corner, ``recovery_ns`` (last bitline back within 10% of VDD to the next rising edge), at least 0
+     - RESULT_L2
+   * - L3
+     - Standby at ff_hot was 296.5 nA against 300 nA, with the write stacks at 105 nA and the column muxes at 55 nA.
+     - medium
+     - The column device of each write stack is shorter (0.4/0.18 um), which trades 23 mV of mismatch-free write margin for 38 nA, and the muxes lost their select decoding.
+     - leakage bench at ff_hot printing current per block; write and snm benches at every corner
+     - RESULT_L3
+   * - L4
+     - CI took 46 to 58 minutes with the cold array runs stopping early, and run through it would take 80 to 100 minutes.
+     - high
+     - The binding pattern moved to a 22-cycle pattern bench on the drawn column. The array bench starts its four rows from the inverse of the checkerboard and has 45 cycles.
+     - one whole CI run on a clean clone, recorded in the CI run-time record
+     - RESULT_L4
+   * - L5
+     - 2 MHz at ss_cold (250 ns phases): completion and precharge overrun the low phase and the next row's rail crosses half of VDD only after the falling edge.
+     - medium
+     - The plan no longer claims 2 MHz with this sequence. The stretch row stays printed as a miss, and another sequence is later work.
+     - access bench at ss_cold with tclk = 500 ns (stretch row ``fast_clock``)
+     - RESULT_L5
+   * - L6
+     - A 74-cycle array run at sf_cold runs near 71 minutes, and the listed options saved under 2%.
+     - medium
+     - The shorter array bench of L4, and an options change counted only if it holds accuracy on a whole cold array run outside CI.
+     - whole array runs at ss_cold outside CI, with reltol 1e-4 and 1e-3
+     - RESULT_L6
+   * - L7
+     - The low-phase table left out the return of the mux outputs, so recovery as first defined came to -20 ns by the plan's own numbers.
+     - low
+     - ``recovery_ns`` is taken on the bitlines. The mux outputs need only be back before the next SAE, which ``select_margin_ns`` covers.
+     - access bench, ``recovery_ns`` and ``select_margin_ns``
+     - RESULT_L7
+   * - L8
+     - A 4-cycle column bench cannot carry the binding pattern, and in one column the checkerboard gives no read with all 15 other cells opposite.
+     - low
+     - A separate pattern bench on the drawn column carries the pattern, and the column bench keeps its short .ic deck for the swing.
+     - pattern bench at every corner in the column's own configuration; column bench
+     - RESULT_L8

@@ -2,7 +2,7 @@
 
 Kunzite-SRAM is a 256-bit near-threshold SRAM hard macro for always-on sensor and imaging chips on IHP SG13G2. It stores 64 words of 4 bits, runs at 1 MHz from a 0.45 to 0.55 V supply over 0 to 70 C, and returns read data on the chip's 1.2 V always-on domain. The array is 16 by 16 differential 12T cells, bit-interleaved 4:1, read by a dynamic DCVSL differential scheme: cross-coupled PMOS keepers cancel the leakage of unselected cells, and a footer-enabled cross-coupled sense amplifier fired by the falling clock edge completes the swing without a strobe delay line.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rsil and cap_cmim, sized from gm/ID tables swept in ngspice. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rsil and cap_cmim, sized from gm/ID tables swept in ngspice. The bitline column (16 bitcells with their precharge, keeper, sense amplifier and virtual-ground leg) is drawn by `scripts/draw_column.py` at a pitch of 7.00 um, and every bench that holds a column simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads for the runs outside the columns (`cells/wire_loads.sp`).
 
 ## Block diagram
 
@@ -10,7 +10,7 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rsil an
  CLK EN WE A[5:0] D[3:0] (1.2 V)
         |
      control: input latches (open while CLK low) -> AL[5:0], DL[3:0]
-        |     hold latches (open while CLK high) -> SEL[1:0], read flag
+        |     hold latches (open while CLK high) -> SELB[3:0] (one-hot column select), read flag
         |     phases RDEN, WREN, SAE, PRE_B and completion
         v
      decoder -> 16 x RWL/WWL word-line drivers, 4 x WCS drivers, 4 write drivers (WBL, WBLB)
@@ -83,13 +83,15 @@ The 1.2 V domain launches EN, WE, A and D on the falling edge of CLK, with at le
 
 ## Using the repository
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 and `signoff`, the sign-off command installed on the design machines. The project writes no checks of its own for what `signoff` judges. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 and `signoff`, the sign-off command installed on the design machines. The project writes no checks of its own for what `signoff` judges. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make test` prints the macro's run first and the column's after it, each ending with its own verdict. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, regenerates the netlists and runs the whole macro at typical on the short access bench, printing its figures (about ten minutes) |
-| `make test` | what CI runs: checks that the generated files are current, runs the Python tests, prints the pending list and runs `signoff run signoff/kunzite.toml` whole |
-| `make bench BENCH=column CORNER=ss_cold` | one bench at one corner |
+| `make test` | what CI runs: checks that the generated files are current, runs the Python tests, prints the pending list, draws the column and runs `signoff run` whole on `signoff/kunzite.toml` (the macro) and `signoff/column.toml` (the drawn column) side by side |
+| `make gds` | draws the column into `build/gds/column.gds` |
+| `make bench BENCH=column CORNER=ss_cold` | one bench at one corner, on the drawn column |
+| `signoff sim signoff/column.toml pattern --corner ss_cold` | the binding pattern on the drawn column at one corner |
 | `make gmid` | sweeps the gm/ID tables again into `doc/gmid/` and `doc/gmid_idw.png` |
 
 CI (`.ci/run`) installs its system and Python packages and calls `make test`, which takes about an hour on eight cores, nearly all of it in the whole-array bench (see `doc/run_time.md`).
@@ -99,8 +101,8 @@ CI (`.ci/run`) installs its system and Python packages and calls `make test`, wh
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, the column, the array and the macro top, and the estimated wire loads |
-| `benches/` | ngspice decks, the stimulus generator and the readout of the whole-macro benches |
-| `scripts/` | the gm/ID sweep and the generator of the array and top netlists |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Python tests, and in `tests/cases/` the generated stimulus and expected data |
-| `doc/` | gm/ID tables, block ports (`blocks.md`), the design review (`design_review.rst`), the CI run time and the notes on design failures |
+| `benches/` | ngspice decks, the stimulus generators of the whole-macro and pattern benches, and the readout of the whole-macro benches |
+| `scripts/` | the gm/ID sweep, the generator of the array and top netlists, the column layout script and its plot |
+| `signoff/` | the sign-off configurations of the macro and the drawn column, their locked limits, the pending list, and `crossings.toml` for the corner crossings run outside CI |
+| `tests/` | Python tests, in `tests/cases/` the generated stimulus and expected data, and in `tests/faults/` the planted faults |
+| `doc/` | gm/ID tables, block ports (`blocks.md`), the design review (`design_review.rst`), the corner crossings (`crossings.md`), the column layout picture, the CI run time and the notes on design failures |

@@ -13,3 +13,7 @@ PRE_B was first formed from the held read flag alone. That flag passes the hold 
 ## Completion delay in the testbenches
 
 A chain of four sg13g2_buf_1 from SAE to DONE took 212 ns at ss_cold, which is no longer a short delay. The control and decode testbenches use one buffer for DONE0 to DONE2 and two for DONE3.
+
+## Later change
+
+The completion path described above still had seven gates between the last DONE and SAE, which took 106 ns at ss_cold in the whole macro. It was rebuilt with three gates (see the note on column select and completion).

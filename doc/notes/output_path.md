@@ -1,6 +1,6 @@
 # Output path design notes
 
-The read output path runs from the resolved bitline pairs through the column mux, the output latch and the level shifter to the pin Q. The output testbench drives the pairs from buf_4 cells on 25 fF, resolves each pair 30 ns after SAE and loads Q with 10 fF. The figures below are from the schematic.
+The read output path runs from the resolved bitline pairs through the column mux, the output latch and the level shifter to the pin Q. The output testbench drives the pairs from buf_4 cells on 25 fF, resolves each pair 30 ns after SAE and loads Q with 10 fF. The figures below are from the schematic of the first cut, with the mux's own select decoding and the first output latch. The mux and the latch's completion path have changed since (see the note on column select and completion), and the output bench now gives DONE after the latch has settled by 27.1 ns at ss_cold, 8.2 ns at sf_cold, 3.3 ns at fs_hot, 3.1 ns at tt and 1.0 ns at ff_hot (`signoff sim` of the output bench on the schematic).
 
 | corner | mux (ns) | latch rail to Q (ns) | shifter (ns) | SAE to Q (ns) | DONE after Q settles (ns) | OE low current (nA) | start-up settle (ns) |
 |---|---|---|---|---|---|---|---|
