@@ -1,22 +1,15 @@
 # CI run time
 
-The CI run of `make test` at commit f809ca8 on 2026-12-21 took 57 min 51 s of wall time on eight cores (330 CPU minutes), from a clean clone with `.ci/run`. That is over the 45 minutes aimed at, and nearly all of it is the whole-array bench.
+The CI run of `make test` at commit 45994d3 on 2026-12-22 took 70 min 7 s of wall time for the whole of `.ci/run` on eight cores (04:06 to 05:16), from a clean clone with an empty HOME. That is over the 60 minutes allowed for a landing and under the 120-minute limit. That run ended with SIGNOFF FAIL for the macro because its pending list did not yet hold read_energy and still held access_mismatch, which the run met. The pending list was corrected after it, and no circuit or bench changed. Nearly all of the time goes to the whole-array bench, which now runs the drawn column at a 10 ns maximum step.
 
 | part | time |
 |---|---|
 | system and Python packages | about 1 min |
-| Python tests and generated-file check | under 1 min |
-| `signoff run`, spec check | 3460 s |
-| array bench at tt, ff_hot, fs_hot (each, in parallel) | 3456, 3336 and 3315 s |
-| array bench at ss_cold and sf_cold (each stops early, see the notes) | 1562 and 1558 s |
-| decode bench at tt | 775 s |
-| energy bench at tt | 743 s |
-| access bench at ss_cold | 483 s |
-| leakage bench at ff_hot | 214 s |
-| offset bench at ss_cold, one of 20 samples | 49 s |
+| Python tests, generated-file check and the column drawing | under 1 min |
+| `signoff run signoff/column.toml` beside the macro's run (DRC, LVS, extraction, pattern bench at five corners, planted layout fault) | about 8 min of its own |
+| `signoff run signoff/kunzite.toml` | 4189 s (spec check) |
+| array bench at tt, ss_cold, ff_hot and fs_hot, side by side | 3175 to 3297 s of analysis each |
+| array bench at sf_cold | 3604 s of analysis |
+| access bench, 11 runs (five corners, the two stretch points and four mismatch samples) | 555 to 755 s of analysis each |
 
-A second CI run at commit 9413eb5, which changed only the pending list and documents, gave the same figures and the verdict SIGNOFF OPEN in 46 min 0 s of wall time (249 CPU minutes), with `make test` itself taking 2757 s.
-
-The five array runs start first and run side by side, so the wall time is that of one array run (58 min) with every core busy. One array run simulates 74 cycles of about 4,000 PSP devices. In a 3.5 us test run of the access bench, which holds the same macro, a Newton iteration took about 33 ms and 90% of it went to device evaluation, so the run time follows the number of time points. Relaxing reltol to 1e-3 was about 1.5 times faster, but gave "Timestep too small" at tt, so the configuration keeps 1e-4 with KLU.
-
-The ss_cold run of the array bench, which the design review asked to time, stopped at 28.4 us of its 74.5 us after 1562 s, which puts a whole run near 68 minutes.
+The five array runs start first and take five of the eight cores for about 55 minutes, so the access runs that follow (the new rows select_margin and recovery at every corner, and the two mismatch samples at ss_cold and sf_cold) run mostly after them. A whole array run of 45 cycles simulates about 4,300 devices at reltol 1e-4. An array run at ss_cold with reltol 1e-3 stopped with "Timestep too small" at 20.4 us (see the note on the cold array runs), so it gave no faster option that holds. The levers left are fewer access runs after the arrays and a shorter array bench.

@@ -8,4 +8,4 @@ The array bench stopped with "Timestep too small" at ss_cold (28.4 us into the r
 
 The array bench then ran through at ss_cold with no wrong bit, no disturbed cell and a stray line peak of 4.05 mV, in 2622 s of analysis (`signoff sim signoff/kunzite.toml array --corner ss_cold`, drawn column). A run at ss_cold with reltol 1e-3 in place of 1e-4, made to qualify a faster option, stopped at 20.4 us at `xdut.xctl.clkb` in the low phase of a read, so the options keep reltol 1e-4.
 
-At sf_cold the bench stopped at 115 ns, still at `xdut.xctl.clkb`, before the first clock edge. The circuit was only settling from the .ic state there: CLK held low, every pin driver at its first level and the cells at their initial contents, with no edge on any input. The same deck stopped at 1.2 us of simulated time ran through that instant, an .ic on clkb or on the pin drivers moved the stop to 261 ns and 434 ns, and 4 fF of extra load on clkb did not remove it, so the stop follows the time-step sequence rather than an event in the circuit. With the access bench's 10 ns maximum step in place of 20 ns, at every corner, the sf_cold run passes that instant. A smaller maximum step can only make the run more accurate, and it costs run time.
+At sf_cold the bench stopped at 115 ns, still at `xdut.xctl.clkb`, before the first clock edge. The circuit was only settling from the .ic state there: CLK held low, every pin driver at its first level and the cells at their initial contents, with no edge on any input. The same deck stopped at 1.2 us of simulated time ran through that instant, an .ic on clkb or on the pin drivers moved the stop to 261 ns and 434 ns, and 4 fF of extra load on clkb did not remove it, so the stop follows the time-step sequence rather than an event in the circuit. With the access bench's 10 ns maximum step in place of 20 ns, at every corner, the sf_cold run passes that instant. A smaller maximum step can only make the run more accurate, and it costs run time. In the CI run at commit 45994d3 the array bench ran through at all five corners with no wrong bit and no disturbed cell, sf_cold included (3604 s of analysis).
