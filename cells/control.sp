@@ -66,11 +66,11 @@ xwren WREN wrenb VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0
 * their low-going enable rather than an inverter of clki, because the pin inverter's NMOS is
 * driven from VDDH and pulls clkb down within a few nanoseconds of the rising edge.
 xrfg rflagb enl welb VDD VSS control_nand2 nwidth=0.3u nlength=0.25u $ pulls rdhb and about 8 fF down through the pass gate, 0.7 uA at ss_cold, 0.8 nA off at ff
-xhrd rdhb rdh rflagb clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
-xhs0 hs0 hsb0 COL0 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
-xhs1 hs1 hsb1 COL1 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
-xhs2 hs2 hsb2 COL2 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
-xhs3 hs3 hsb3 COL3 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u
+xhrd rdhb rdh rflagb clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u $ pass devices on only in the high phase, wide enough that the 8 fF of rdh settles rflagb within 84 ns at ss_cold
+xhs0 hs0 hsb0 COL0 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u $ 1 um PMOS passes a rising COL near the rail, SELB settles 81 ns after the rising edge at ss_cold
+xhs1 hs1 hsb1 COL1 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u $ as xhs0
+xhs2 hs2 hsb2 COL2 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u $ as xhs0
+xhs3 hs3 hsb3 COL3 clki clkb VDD VSS control_latch passn=0.3u passnl=0.25u passp=1u $ as xhs0
 
 * held read flag
 XMP1 rdsel rdhb VDD VDD sg13_lv_pmos w=1u l=0.35u $ off in standby, 0.37 uA at ss_cold into 4 select gates and saen, 0.23 nA at ff
