@@ -39,7 +39,7 @@ vd3 sd3 0 pwl(0 0 4u 0 4.002u {vddh} 5u {vddh} 5.002u 0)
 xbd3 D3 sd3 VDDH 0 sg13g2_buf_1
 
 xdut CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
-+ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD 0 control
++ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE SAEW0 SAEW1 SAEW2 SAEW3 PRE_B VDD 0 control
 
 * column decode from the latched address, as in the macro
 xdec AL0 AL1 AL2 AL3 AL4 AL5 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 COL0 COL1 COL2 COL3 VDD 0 decoder
@@ -52,18 +52,27 @@ xdone3a done3a SAE VDD 0 sg13g2_buf_1
 xdone3 DONE3 done3a VDD 0 sg13g2_buf_1
 
 * Load each output with the gates it drives: lumped widths of the same device kinds
-* SAE: 16 sense footers, 4 output latches
-xlsae1 0 SAE 0 0 sg13_lv_nmos w=4.8u l=0.18u
+* SAE: 4 output latches and 4 fF of wire
 xlsae2 0 SAE 0 0 sg13_lv_nmos w=2.4u l=0.18u
 xlsae3 VDD SAE VDD VDD sg13_lv_pmos w=2.4u l=0.35u
+clsae SAE 0 4f
+* SAEW: the sense footers of one word's 4 columns, 4 x 3.45 fF of drawn strap and 14 fF of estimated wire
+xlsaew0 0 SAEW0 0 0 sg13_lv_nmos w=1.2u l=0.18u
+clsaew0 SAEW0 0 28f
+xlsaew1 0 SAEW1 0 0 sg13_lv_nmos w=1.2u l=0.18u
+clsaew1 SAEW1 0 28f
+xlsaew2 0 SAEW2 0 0 sg13_lv_nmos w=1.2u l=0.18u
+clsaew2 SAEW2 0 28f
+xlsaew3 0 SAEW3 0 0 sg13_lv_nmos w=1.2u l=0.18u
+clsaew3 SAEW3 0 28f
 * PRE_B: 16 precharge blocks of three PMOS
 xlpre VDD PRE_B VDD VDD sg13_lv_pmos w=40u l=0.25u
-* RDEN: 16 VGND legs, 16 RWL drivers and the selected RWL, which the driver feeds from RDEN
-xlrd1 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
-xlrd2 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.25u
-xlrd3 0 RDEN 0 0 sg13_lv_nmos w=6.4u l=0.18u
-xlrd4 VDD RDEN VDD VDD sg13_lv_pmos w=16u l=0.35u
-xlrd5 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
+* RDEN: 20 line drivers (16 RWL, 4 VGND enables), and the selected RWL and VGND enable line, which
+* their drivers feed from RDEN
+xlrd1 0 RDEN 0 0 sg13_lv_nmos w=6u l=0.18u
+xlrd4 VDD RDEN VDD VDD sg13_lv_pmos w=20u l=0.35u
+xlrd5 0 RDEN 0 0 sg13_lv_nmos w=6u l=0.18u
+clrd RDEN 0 38f
 * WREN: 16 WWL drivers, 4 column-select drivers, 4 write drivers, the selected WWL and WCS
 xlwr1 0 WREN 0 0 sg13_lv_nmos w=10.4u l=0.18u
 xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=24u l=0.35u

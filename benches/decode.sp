@@ -42,7 +42,7 @@ vd3 sd3 0 pulse(0 {vddh} 9u 2n 2n 7.998u 16u)
 xbd3 D3 sd3 VDDH 0 sg13g2_buf_1
 
 xctl CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
-+ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD 0 control
++ COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE SAEW0 SAEW1 SAEW2 SAEW3 PRE_B VDD 0 control
 xdec AL0 AL1 AL2 AL3 AL4 AL5 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 COL0 COL1 COL2 COL3 VDD 0 decoder
 
 * word-line and column-select drivers

@@ -218,11 +218,11 @@ def main():
     sequence, start = array_sequence()
     write_bench("array", sequence, start, storage_measures(sequence))
     write_bench("access", *access_sequence())
-    write_bench("energy", *energy_sequence(), instances=("xdut", "xsplit"))
+    write_bench("energy", *energy_sequence(), instances=("xsplit",))
     sequence, start, latches = leakage_sequence(args.seed)
     latches["seed"] = args.seed
-    write_bench("leakage", sequence, start, latch_states(latches, ("xdut", "xsplit")), stopped_after=2, oe=0,
-                instances=("xdut", "xsplit"))
+    write_bench("leakage", sequence, start, latch_states(latches, ("xsplit",)), stopped_after=2, oe=0,
+                instances=("xsplit",))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * Access control
 .subckt control CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3 COL0 COL1 COL2 COL3
-+ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE PRE_B VDD VSS
++ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE SAEW0 SAEW1 SAEW2 SAEW3 PRE_B VDD VSS
 
 * Every 1.2 V pin meets only the gates of one inverter on VDD. With the pin high the PMOS sees
 * its gate 0.65 V above its source and is deeply off, so the stage draws no static current.
@@ -58,7 +58,7 @@ xod3 DL3 dlb3 VDD VSS control_inv nwidth=0.2u nlength=0.25u pwidth=0.6u plength=
 
 * read and write enables
 xrdg rdenb clki enl welb VDD VSS control_nand3 nwidth=2u nlength=0.25u pwidth=2u $ L=0.25 stack is off as a whole in standby, 1.6 uA at ss_cold into the 10 um RDEN PMOS, PMOS on in standby
-xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=10u plength=0.35u $ 16 VGND legs, 16 RWL enables, the selected RWL and 70 fF of drawn wiring, about 170 fF, 3.5 uA at ss_cold, 2.3 nA off at ff
+xrden RDEN rdenb VDD VSS control_inv nwidth=2u nlength=0.25u pwidth=10u plength=0.35u $ 20 line-driver enables, the selected RWL and VGND enable lines and their wiring, about 170 fF, 3.5 uA at ss_cold, 2.3 nA off at ff
 xwrg wrenb clki enl wel VDD VSS control_nand3 nwidth=1.5u nlength=0.25u pwidth=3u $ as xrdg, 1.2 uA at ss_cold
 xwren WREN wrenb VDD VSS control_inv nwidth=3u nlength=0.25u pwidth=6u plength=0.35u $ 20 line enables, 4 write drivers and the selected WWL and WCS, about 200 fF, 1.4 nA off at ff
 
@@ -118,11 +118,41 @@ XMP15 compb saenb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ off in standby, clears 
 XMN14 compb comp bmid VSS sg13_lv_nmos w=0.6u l=0.25u $ stack off as a whole in standby, locks the latch
 XMN15 bmid saenb VSS VSS sg13_lv_nmos w=0.6u l=0.25u $ as XMN14
 
-* SAE = saen nor comp, so that completion ends SAE three gates after the last DONE
-XMP16 sae_p comp VDD VDD sg13_lv_pmos w=4u l=0.18u $ on in standby, L=0.18 for the most current per gate area on comp
-XMP17 SAE saen sae_p VDD sg13_lv_pmos w=4u l=0.35u $ off in standby, 1 uA as a stack at ss_cold into 16 footers and 56 fF of drawn wiring, 0.9 nA at ff
+* SAE = saen nor comp, so that completion ends SAE three gates after the last DONE. It opens the
+* four output latches and holds precharge off; the sense footers take the word's own SAEW below.
+XMP16 sae_p comp VDD VDD sg13_lv_pmos w=1.5u l=0.18u $ on in standby, L=0.18 for the most current per gate area on comp
+XMP17 SAE saen sae_p VDD sg13_lv_pmos w=1.5u l=0.35u $ off in standby, 0.4 uA as a stack at ss_cold into 4 output latches, the precharge and run gates and 4 fF of wire
 XMN16 SAE saen VSS VSS sg13_lv_nmos w=1u l=0.25u $ no voltage across it in standby
-XMN17 SAE comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ no voltage across it in standby, 4.7 uA at ss_cold ends SAE
+XMN17 SAE comp VSS VSS sg13_lv_nmos w=1u l=0.25u $ no voltage across it in standby, 2.3 uA at ss_cold ends SAE
+
+* Sense enables of the four word positions, SAEW = saen nor comp nor SELB, each into the footers of
+* the word's column in every group. The columns of the other three words then keep both rails at
+* VDD and draw no sense current. The select has settled long before the falling edge, so only saen
+* and comp move them, as they move SAE.
+XMP18 saew_c0 comp VDD VDD sg13_lv_pmos w=3u l=0.18u $ on in standby, L=0.18 for the most current per gate area
+XMP19 saew_s0 SELB0 saew_c0 VDD sg13_lv_pmos w=3u l=0.18u $ off in standby, on through the selected word's read
+XMP20 SAEW0 saen saew_s0 VDD sg13_lv_pmos w=3u l=0.35u $ 0.6 uA as a stack of three at ss_cold into 4 footers and 28 fF of drawn and estimated wire, two devices off in standby
+XMN18 SAEW0 saen VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ no voltage across it in standby
+XMN19 SAEW0 SELB0 VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ holds the line of an unselected word low
+XMN20 SAEW0 comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ no voltage across it in standby, a quarter of the old SAE load at its full 4.7 uA, so the footers are off before SAE lets precharge start
+XMP21 saew_c1 comp VDD VDD sg13_lv_pmos w=3u l=0.18u $ as XMP18
+XMP22 saew_s1 SELB1 saew_c1 VDD sg13_lv_pmos w=3u l=0.18u $ as XMP19
+XMP23 SAEW1 saen saew_s1 VDD sg13_lv_pmos w=3u l=0.35u $ as XMP20
+XMN21 SAEW1 saen VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ as XMN18
+XMN22 SAEW1 SELB1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN19
+XMN23 SAEW1 comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ as XMN20
+XMP24 saew_c2 comp VDD VDD sg13_lv_pmos w=3u l=0.18u $ as XMP18
+XMP25 saew_s2 SELB2 saew_c2 VDD sg13_lv_pmos w=3u l=0.18u $ as XMP19
+XMP26 SAEW2 saen saew_s2 VDD sg13_lv_pmos w=3u l=0.35u $ as XMP20
+XMN24 SAEW2 saen VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ as XMN18
+XMN25 SAEW2 SELB2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN19
+XMN26 SAEW2 comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ as XMN20
+XMP27 saew_c3 comp VDD VDD sg13_lv_pmos w=3u l=0.18u $ as XMP18
+XMP28 saew_s3 SELB3 saew_c3 VDD sg13_lv_pmos w=3u l=0.18u $ as XMP19
+XMP29 SAEW3 saen saew_s3 VDD sg13_lv_pmos w=3u l=0.35u $ as XMP20
+XMN27 SAEW3 saen VSS VSS sg13_lv_nmos w=0.5u l=0.25u $ as XMN18
+XMN28 SAEW3 SELB3 VSS VSS sg13_lv_nmos w=0.3u l=0.25u $ as XMN19
+XMN29 SAEW3 comp VSS VSS sg13_lv_nmos w=2u l=0.25u $ as XMN20
 
 * read still running in the low phase
 xrun rdrun rdhb comp VDD VSS control_nor2 nwidth=0.5u nlength=0.25u $ PMOS minimum, off in standby, rises long before the falling edge

@@ -11,19 +11,24 @@ XC2 WWL VSS cparasitic c=1f $ as XC1
 XC1 WCS VSS cparasitic c=13f $ 20 um from the driver and an 84 um strap to the word's column in each group
 .ends select_wires
 
-.subckt group_wires WBL WBLB VGND VSS
+.subckt group_wires WBL WBLB VSS
 XC1 WBL VSS cparasitic c=2.5f $ 21 um strap joining the group's four columns at their feet
 XC2 WBLB VSS cparasitic c=2.5f $ as XC1
-XC3 VGND VSS cparasitic c=2.5f $ as XC1
 .ends group_wires
 
-.subckt phase_wires PRE_B SAE RDEN VSS
+.subckt phase_wires PRE_B VSS
 XC1 PRE_B VSS cparasitic c=4f $ 30 um from the control to the array foot
-XC2 SAE VSS cparasitic c=4f $ as XC1
-XC3 RDEN VSS cparasitic c=4f $ as XC1
 .ends phase_wires
 
-.subckt periphery_wires AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 WREN VSS
+* A word position's sense and VGND enables reach one column in each group, but each runs on its own
+* track across all 16 columns. The drawn column holds the strap of the column it enters; the 12
+* columns it only crosses are estimated here.
+.subckt word_phase_wires SAEW VEN VSS
+XC1 SAEW VSS cparasitic c=14f $ 30 um from the control to the array foot and 84 um over 12 columns
+XC2 VEN VSS cparasitic c=14f $ as XC1, from the driver beside the word-line drivers
+.ends word_phase_wires
+
+.subckt periphery_wires AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 WREN SAE VSS
 XC1 AL0 VSS cparasitic c=4f $ 30 um from the input latches to the decoder
 XC2 AL1 VSS cparasitic c=4f $ as XC1
 XC3 AL2 VSS cparasitic c=4f $ as XC1
@@ -39,4 +44,5 @@ XC12 SELB1 VSS cparasitic c=13f $ as XC11
 XC13 SELB2 VSS cparasitic c=13f $ as XC11
 XC14 SELB3 VSS cparasitic c=13f $ as XC11
 XC15 WREN VSS cparasitic c=18f $ 50 um along the word-line drivers and 100 um to the select and write drivers
+XC16 SAE VSS cparasitic c=4f $ 30 um from the control to the four output latches
 .ends periphery_wires

@@ -9,6 +9,6 @@ XMN2 mid EN VSS VSS sg13_lv_nmos w=0.4u l=0.18u $ as XMN1
 
 * Source the line PMOS from EN rather than VDD. In standby EN is low, so the device has no
 * voltage across it and can be wide without leaking, and the line follows EN as it rises.
-XMP3 WL wlb EN VDD sg13_lv_pmos w=2u l=0.35u $ 0.73 uA at ss_cold lifts 32 read or write gates and 8 fF of wire
+XMP3 WL wlb EN VDD sg13_lv_pmos w=2u l=0.35u $ 0.73 uA at ss_cold lifts 32 read or write gates and 8 fF of wire, or the 4 legs and about 38 fF of a VGND enable line
 XMN3 WL wlb VSS VSS sg13_lv_nmos w=0.7u l=0.25u $ on in standby, 1.6 uA at ss_cold
 .ends wordline_driver

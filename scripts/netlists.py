@@ -17,16 +17,19 @@ def names(prefix, count):
 
 def array_ports():
     return " ".join([names("WBL", GROUPS), names("WBLB", GROUPS), names("WCS", WORDS), names("RWL", ROWS),
-                     names("WWL", ROWS), names("RBL", COLUMNS), names("RBLB", COLUMNS), "PRE_B SAE RDEN VDD VSS"])
+                     names("WWL", ROWS), names("RBL", COLUMNS), names("RBLB", COLUMNS), "PRE_B",
+                     names("SAEW", WORDS), names("VEN", WORDS), "VDD VSS"])
 
 
 def array():
     lines = ["* Bit array", GENERATED.rstrip(), ".include column.sp", ".include wire_loads.sp", "",
              f".subckt array {array_ports()}"]
-    lines.append("* columns: column c holds bit c/4 of word c mod 4")
+    lines.append("* columns: column c holds bit c/4 of word c mod 4. Each column's VGND leg and sense footer")
+    lines.append("* take the enables of its word position, so only the four columns of the word being read move.")
     for column in range(COLUMNS):
         group, word = divmod(column, WORDS)
-        lines.append(f"xcol{column} WBL{group} WBLB{group} WCS{word} RBL{column} RBLB{column} VGND{group} PRE_B SAE RDEN "
+        lines.append(f"xcol{column} WBL{group} WBLB{group} WCS{word} RBL{column} RBLB{column} VGND{column} PRE_B "
+                     f"SAEW{word} VEN{word} "
                      f"{names('RWL', ROWS)} {names('WWL', ROWS)} VDD VSS column")
     lines.append("")
     lines.append("* estimated wiring outside the drawn columns")
@@ -35,8 +38,10 @@ def array():
     for word in range(WORDS):
         lines.append(f"xwwcs{word} WCS{word} VSS select_wires")
     for group in range(GROUPS):
-        lines.append(f"xwgrp{group} WBL{group} WBLB{group} VGND{group} VSS group_wires")
-    lines.append("xwglb PRE_B SAE RDEN VSS phase_wires")
+        lines.append(f"xwgrp{group} WBL{group} WBLB{group} VSS group_wires")
+    for word in range(WORDS):
+        lines.append(f"xwword{word} SAEW{word} VEN{word} VSS word_phase_wires")
+    lines.append("xwglb PRE_B VSS phase_wires")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
@@ -55,7 +60,7 @@ def top(split):
     lines += [".include array.sp", ".include wire_loads.sp", "", f".subckt {name} {ports}"]
     lines += ["* control and decode",
               f"xctl CLK EN WE {names('A', 6)} {names('D', 4)} {names('DONE', 4)} {names('COL', WORDS)} {names('AL', 6)} "
-              f"{names('DL', 4)} {names('SELB', WORDS)} RDEN WREN SAE PRE_B {supplies['control']} VSS control",
+              f"{names('DL', 4)} {names('SELB', WORDS)} RDEN WREN SAE {names('SAEW', WORDS)} PRE_B {supplies['control']} VSS control",
               f"xdec {names('AL', 6)} {names('ROW', ROWS)} {names('COL', WORDS)} {supplies['decoder']} VSS decoder", ""]
     lines.append("* word lines")
     for row in range(ROWS):
@@ -64,6 +69,10 @@ def top(split):
     lines += ["", "* column selects and write drivers"]
     for word in range(WORDS):
         lines.append(f"xwcs{word} WCS{word} COL{word} WREN {supplies['column_select_driver']} VSS column_select_driver")
+    lines += ["", "* VGND enables, one a word position: a read word line's driver, since the line (4 legs and about",
+              "* 38 fF) is lighter than a read word line (32 read gates and about 56 fF)"]
+    for word in range(WORDS):
+        lines.append(f"xven{word} VEN{word} COL{word} RDEN {supplies['wordline_driver']} VSS wordline_driver")
     for group in range(GROUPS):
         lines.append(f"xwd{group} WBL{group} WBLB{group} DL{group} WREN {supplies['write_driver']} VSS write_driver")
     lines += ["", "* array", f"xarray {array_ports().replace('VDD VSS', supplies['array'] + ' VSS')} array", ""]
@@ -74,7 +83,7 @@ def top(split):
         lines.append(f"xol{group} MX{group} MXB{group} SAE QL{group} DONE{group} {supplies['output_latch']} VSS output_latch")
         lines.append(f"xls{group} QL{group} OE Q{group} {supplies['level_shifter']} VDDH VSS level_shifter")
     lines += ["", "* decoupling", f"xdcl {supplies['decoupling']} VSS decoupling", "xdch VDDH VSS decoupling", "",
-              "* estimated wiring of the periphery", f"xwper {names('AL', 6)} {names('DL', 4)} {names('SELB', WORDS)} WREN VSS periphery_wires",
+              "* estimated wiring of the periphery", f"xwper {names('AL', 6)} {names('DL', 4)} {names('SELB', WORDS)} WREN SAE VSS periphery_wires",
               f".ends {name}"]
     return "\n".join(lines) + "\n"
 

@@ -18,10 +18,10 @@ Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are
 | block | ports | function |
 |---|---|---|
 | decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. COL feeds the column-select drivers and the hold latches in control. |
-| wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN. The line PMOS takes its source from EN, so the enable itself lifts the selected line and the PMOS sees no voltage in standby. RWL rows take EN = RDEN, WWL rows EN = WREN. |
+| wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN. The line PMOS takes its source from EN, so the enable itself lifts the selected line and the PMOS sees no voltage in standby. RWL rows take EN = RDEN, WWL rows EN = WREN. Four more instances (`xven0` to `xven3`) drive the VGND enables VEN<w> = COL<w> and RDEN. |
 | column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), built as the word-line driver and sized for 128 gates. |
 | write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1. Both high otherwise. |
-| control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 COL0 ... COL3 AL0 ... AL5 DL0 ... DL3 SELB0 ... SELB3 RDEN WREN SAE PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches for the decoded column (instances `xhs0` to `xhs3`, storage nets `hs0` to `hs3`) and the read flag, phase signals and completion (storage net `comp`). SELB<w> falls in the high phase of a read of word w and holds through its low phase. Every SELB is high in writes and in standby. |
+| control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 COL0 ... COL3 AL0 ... AL5 DL0 ... DL3 SELB0 ... SELB3 RDEN WREN SAE SAEW0 ... SAEW3 PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches for the decoded column (instances `xhs0` to `xhs3`, storage nets `hs0` to `hs3`) and the read flag, phase signals and completion (storage net `comp`). SELB<w> falls in the high phase of a read of word w and holds through its low phase. Every SELB is high in writes and in standby. SAE opens the output latches; SAEW<w>, the same pulse gated by SELB<w>, fires the sense amplifiers of word w's columns only. |
 
 ## Output path
 
@@ -36,7 +36,7 @@ Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are
 
 | level | ports |
 |---|---|
-| array | WBL0 ... WBL3 WBLB0 ... WBLB3 WCS0 ... WCS3 RWL0 ... RWL15 WWL0 ... WWL15 RBL0 ... RBL15 RBLB0 ... RBLB15 PRE_B SAE RDEN VDD VSS |
+| array | WBL0 ... WBL3 WBLB0 ... WBLB3 WCS0 ... WCS3 RWL0 ... RWL15 WWL0 ... WWL15 RBL0 ... RBL15 RBLB0 ... RBLB15 PRE_B SAEW0 ... SAEW3 VEN0 ... VEN3 VDD VSS |
 | kunzite_sram | CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 OE Q0 Q1 Q2 Q3 VDD VDDH VSS |
 
-Column c of the array (instance `xcol<c>`) holds bit c/4 of word c mod 4. It takes WBL and WBLB of group c/4, WCS of word c mod 4 and the VGND net of its group.
+Column c of the array (instance `xcol<c>`) holds bit c/4 of word c mod 4. It takes WBL and WBLB of group c/4, and WCS, SAEW and VEN of word c mod 4 (on its SAE and RDEN ports). Its VGND net (`VGND<c>`) is its own, driven by its one leg. In a read only the four columns of the selected word pull VGND low and sense, so the other twelve keep both bitlines at VDD.
