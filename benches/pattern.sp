@@ -96,8 +96,9 @@ xwires_row13 rwl13 wwl13 vss row_wires
 xwires_row14 rwl14 wwl14 vss row_wires
 xwires_row15 rwl15 wwl15 vss row_wires
 xwires_select wcs vss select_wires
-xwires_group wbl wblb vgnd vss group_wires
-xwires_phase pre_b sae rden vss phase_wires
+xwires_group wbl wblb vss group_wires
+xwires_phase pre_b vss phase_wires
+xwires_word sae rden vss word_phase_wires
 xload_wren wren vss cparasitic c=18f $ 50 um along the word-line drivers and 100 um to the select and write drivers
 xload_d d vss cparasitic c=8f $ 70 um along the array foot to the write drivers
 
