@@ -46,9 +46,10 @@ gds: $(STAMP)
 	$(PYTHON) scripts/draw_column.py
 
 # Sign off the drawn column beside the macro. Its log is printed once the macro's run ends,
-# so that the two tables do not interleave.
+# so that the two tables do not interleave. The column's run takes one worker, so that with the
+# macro's JOBS it oversubscribes the cores by one and the whole-array runs keep their cores.
 signoff: netlists gds
-	@signoff run $(COLUMN) -j 2 > build/column_signoff.log 2>&1 & column=$$!; \
+	@signoff run $(COLUMN) -j 1 > build/column_signoff.log 2>&1 & column=$$!; \
 	signoff run $(CONFIG) -j $(JOBS); macro=$$?; \
 	wait $$column; drawn=$$?; \
 	echo; echo "signoff run $(COLUMN)"; cat build/column_signoff.log; \
