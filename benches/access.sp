@@ -25,9 +25,8 @@ cq3 q3 0 10f
 .meas tran vdd_v param='vdd'
 .meas tran vddh_v param='vddh'
 
-* A 10 ns maximum step and trtol 20, as in the array bench: at ss_cold the access time moved by
-* 0.02 ns against the default trtol, with 22% fewer iterations (see the note on the cold array runs).
-.options trtol=20
+* A 10 ns maximum step and the default trtol. With trtol 20, as in the array bench, the run at tt and
+* 0.40 V stopped with 'Timestep too small' at 3.06 us (see the note on the cold array runs).
 .tran 10n {stop_time} uic
 .save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.ql0) v(xdut.mx0) v(xdut.mx1) v(xdut.mx2) v(xdut.mx3) v(xdut.mxb0) v(xdut.mxb1) v(xdut.mxb2) v(xdut.mxb3)
 .save v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3) v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7) v(xdut.rblb8) v(xdut.rblb9) v(xdut.rblb10) v(xdut.rblb11) v(xdut.rblb12) v(xdut.rblb13) v(xdut.rblb14) v(xdut.rblb15)

@@ -21,3 +21,24 @@ Whole array runs at sf_cold outside CI, on the circuit of commit 45994d3 (`signo
 | both | stopped at 418 ns (sf_cold) and at 18.1 us (ss_cold), at xctl.clkb | | |
 
 With trtol 20 and the 20 ns step the access bench also stopped at ss_cold (at 7.2 us, and at 2.6 us in mismatch sample 2). On the circuit with the word-position enables (see the note on read energy), the 20 ns step ran through a whole array run at ss_cold (0 errors, 0 disturbed, stray 5.43 mV), but the sf_cold run stopped at 437 ns at xctl.clki, again while settling from the .ic state before the first edge. Starting from a DC operating point instead of the .ic state passed that instant with the 20 ns step, but the operating point alone took several minutes of dynamic gmin stepping (575 s for the first 2.2 us in all). No faster setting is therefore adopted: the array bench keeps its 10 ns step, and trtol stays at its default.
+
+## The hold latch's start state, and trtol 20
+
+Cause of the stops before the first edge. A copy of the access deck at tt with a 20 ns maximum step stopped at 112 ns, again at `xctl.clkb`, with no edge on any pin. Every node written out from a run to that instant showed the read-flag hold latch (`xctl.rdh`, `xctl.rdhb`) still resolving: under `uic` both its sides start at 0 V, the latch holds through the low phase in which every run starts, and it only came down to its idle state (RDH low, RDHB at VDD) between 100 and 470 ns. The clock pin's inverter is the first device of the control, which is the top's first instance, so clkb is among the first internal nodes that ngspice tests for convergence; it is probably named because it is the first to fail, not because it causes the stop. This was not traced further.
+
+Fix. The stimulus generator now starts that latch in its idle state with an .ic on both sides, in the array, access and energy benches (the leakage bench keeps its random latch states). With it, 4.5 us of the access deck at tt ran through with a maximum step of 20, 50 and 100 ns.
+
+Longer steps still stop the cold runs. On whole array runs in copies of the project (`signoff sim signoff/kunzite.toml array --corner C` with the bench's options edited), with the hold latch started idle:
+
+| setting | ss_cold | sf_cold |
+|---|---|---|
+| trtol 20, 50 ns maximum step | stopped at 5.68 us, during the write of row 6 | stopped at 17.10 us |
+| trtol 12, 50 ns maximum step | stopped at 21.19 us | stopped at 19.63 us |
+| trtol 20, 10 ns maximum step | ran through: 0 errors, 0 disturbed, 1953 s of analysis | ran through: 0 errors, 0 disturbed, 2093 s |
+| default trtol, 10 ns maximum step, no .ic on the hold latch (the settings of commit 741841a) | 0 errors, 0 disturbed, 2441 s | 0 errors, 0 disturbed, 2579 s |
+
+These runs shared the eight cores with up to seven others. In the ss_cold run with trtol 20 and the 50 ns step, KLU reported a singular matrix (numerical rank 357 of 15,454 equations) just before the stop; a copy of that deck without KLU stopped at the same instant, so the stop does not come from the solver. The other stopped runs reported no singular matrix. With the 10 ns step and trtol 20, a copy of the failing ss_cold deck ran past 5.68 us.
+
+Accuracy of trtol 20 with the 10 ns step, against the runs with the default settings: 283 line and Q crossings after the first microsecond at each cold corner, none lost, the largest shift 1.39 ns (ss_cold) and 0.83 ns (sf_cold). The stray-line peak read 2.07 mV at ss_cold and 4.14 mV at sf_cold, against 5.43 mV and 9.79 mV with the default settings; those two higher figures were both on RWL0 in the first cycle, while the hold latch was still resolving from 0 V, and after that cycle the default runs' highest peaks were 2.07 mV and 4.20 mV. The access bench at ss_cold with trtol 20 and the hold latch started idle took 10,830 iterations against 13,879 with the settings of commit 741841a, and read an access time of 141.08 ns against 141.09 ns, with no wrong bit; its stretch point at 500 ns clock read 12 wrong bits, as it did before. In mismatch sample 1 at ss_cold the access time read 258.39 ns with trtol 20 and 256.69 ns with the default trtol (the same deck otherwise), recovery 42.7 ns against 46.0 ns, no wrong bit in either, with 12,685 iterations against 16,402.
+
+The array bench therefore takes trtol 20 with the 10 ns maximum step. The access bench took it too in the CI run at commit c53a51a, where its run at tt and 0.40 V (the stretch row low_supply) stopped with 'Timestep too small' at 3.06 us, again naming `xctl.clkb`, while its ten other runs went through. It had run through with the default trtol in the CI run at commit 3d6016c, so the access bench went back to the default trtol. The energy, leakage and other benches keep the default too.
