@@ -106,46 +106,46 @@ The landed netlists, benches and pending list were read, and the access bench wa
      - high
      - The column select is decoded in the low phase, held by four latches that are transparent while CLK is high, and driven as four active-low lines (SELB0 to SELB3) straight onto the mux's nor2 inputs. The mux has no select decoding of its own.
      - access bench at every corner, ``select_margin_ns`` (mux outputs passing only the selected column's falling rail, to the rise of SAE), at least 0
-     - CI run at commit 45994d3: select_margin_ns at least 503.2 ns at every corner (ff_hot the smallest, 562.2 ns at ss_cold), and 0 wrong bits in the access bench at all five corners and in two mismatch samples at ss_cold and sf_cold; access time 140.5 ns at ss_cold
+     - CI run at commit 94ee6f7: select_margin_ns at least 503.8 ns at every corner (ff_hot the smallest, 573.9 ns at ss_cold), and 0 wrong bits in the access bench at all five corners and in two mismatch samples at ss_cold and sf_cold; access time 141.1 ns at ss_cold
    * - L2
      - The read's low phase at ss_cold was never budgeted. Completion took 106 ns from DONE to SAE low and 64 ns more to PRE_B low, and after a late completion the next read started from unprecharged bitlines.
      - high
      - Completion ends SAE three gates after the last DONE (NAND4, a NAND completion latch cleared by the next rising edge, and a NOR2 final SAE stage), and PRE_B falls two gates after SAE.
      - access bench at every corner, ``recovery_ns`` (last bitline back within 10% of VDD to the next rising edge), at least 0
-     - CI run at commit 45994d3: recovery_ns at least 191.8 ns at every corner (ss_cold the smallest), one SAE pulse per read at ss_cold and ff_hot
+     - CI run at commit 94ee6f7: recovery_ns at least 173.7 ns at every corner (ss_cold the smallest), one SAE pulse per read at ss_cold and ff_hot
    * - L3
      - Standby at ff_hot was 296.5 nA against 300 nA, with the write stacks at 105 nA and the column muxes at 55 nA.
      - medium
      - The column device of each write stack is shorter (0.4/0.18 um), which trades 23 mV of mismatch-free write margin for 38 nA, and the muxes lost their select decoding.
      - leakage bench at ff_hot printing current per block; write and snm benches at every corner
-     - Leakage bench at ff_hot at commit 45994d3: 261.3 nA (limit 300), muxes 33.3 nA and the write-driver supply with the cells' write stacks 73.4 nA. The aim of 240 nA is missed, mostly by the VGND legs and phase drivers that the drawn column needed. Write margin 55.6 mV mean minus 3 sigma at sf_cold, 39% over its limit
+     - Leakage bench at ff_hot at commit 45994d3: 261.3 nA (limit 300), muxes 33.3 nA and the write-driver supply with the cells' write stacks 73.4 nA. The aim of 240 nA is missed, mostly by the VGND legs and phase drivers that the drawn column needed. CI run at commit 94ee6f7: 263.6 nA with the word-position enables. Write margin 55.6 mV mean minus 3 sigma at sf_cold, 39% over its limit
    * - L4
      - CI took 46 to 58 minutes with the cold array runs stopping early, and run through it would take 80 to 100 minutes.
      - high
      - The binding pattern moved to a 22-cycle pattern bench on the drawn column. The array bench starts its four rows from the inverse of the checkerboard and has 45 cycles.
      - one whole CI run on a clean clone, recorded in the CI run-time record
-     - CI run at commit 45994d3: 70 min 7 s of wall time on eight cores, over the 60-minute budget. The five array runs took 3175 to 3604 s of analysis each. See the CI run-time record
+     - CI run at commit 45994d3: 70 min 7 s of wall time on eight cores, over the 60-minute budget. CI run at commit 94ee6f7: 45 min 14 s, with the array runs at 1957 to 2172 s of analysis after the changes of L6. See the CI run-time record
    * - L5
      - 2 MHz at ss_cold (250 ns phases): completion and precharge overrun the low phase and the next row's rail crosses half of VDD only after the falling edge.
      - medium
      - The plan no longer claims 2 MHz with this sequence. The stretch row stays printed as a miss, and another sequence is later work.
      - access bench at ss_cold with tclk = 500 ns (stretch row ``fast_clock``)
-     - CI run at commit 45994d3: missed as expected, 16 wrong bits at ss_cold with tclk = 500 ns and recovery_ns of -560.9 ns (stretch row, listed as pending)
+     - CI run at commit 94ee6f7: missed as expected, 12 wrong bits at ss_cold with tclk = 500 ns (stretch row, listed as pending)
    * - L6
      - A 74-cycle array run at sf_cold runs near 71 minutes, and the listed options saved under 2%.
      - medium
      - The shorter array bench of L4, and an options change counted only if it holds accuracy on a whole cold array run outside CI.
-     - whole array runs at ss_cold outside CI, with reltol 1e-4 and 1e-3
-     - CI run at commit 45994d3: the 45-cycle array bench runs through at all five corners with no wrong bit and no disturbed cell, with reltol 1e-4 and a 10 ns maximum step. A run at ss_cold with reltol 1e-3 stopped at 20.4 us with 'Timestep too small', so no faster option was qualified
+     - whole array runs at ss_cold outside CI, with reltol 1e-4 and 1e-3; whole array runs at ss_cold and sf_cold outside CI with trtol 12 and 20 and 10, 20 and 50 ns maximum steps
+     - CI run at commit 45994d3: the 45-cycle array bench runs through at all five corners with no wrong bit and no disturbed cell, with reltol 1e-4 and a 10 ns maximum step. A run at ss_cold with reltol 1e-3 stopped at 20.4 us with 'Timestep too small'. Whole runs at ss_cold and sf_cold outside CI with the read-flag hold latch started idle and trtol 20 ran through with 20% less analysis time and no crossing moved by more than 1.4 ns, while 20 and 50 ns steps stopped (see the note on the cold array runs). CI run at commit 94ee6f7 with trtol 20 in the array bench: no wrong bit and no disturbed cell at all five corners, stray line peak at most 5.06 mV
    * - L7
      - The low-phase table left out the return of the mux outputs, so recovery as first defined came to -20 ns by the plan's own numbers.
      - low
      - ``recovery_ns`` is taken on the bitlines. The mux outputs need only be back before the next SAE, which ``select_margin_ns`` covers.
      - access bench, ``recovery_ns`` and ``select_margin_ns``
-     - CI run at commit 45994d3: recovery_ns 191.8 ns and select_margin_ns 562.2 ns at ss_cold
+     - CI run at commit 94ee6f7: recovery_ns 173.7 ns and select_margin_ns 573.9 ns at ss_cold
    * - L8
      - A 4-cycle column bench cannot carry the binding pattern, and in one column the checkerboard gives no read with all 15 other cells opposite.
      - low
      - A separate pattern bench on the drawn column carries the pattern, and the column bench keeps its short .ic deck for the swing.
      - pattern bench at every corner in the column's own configuration; column bench
-     - CI run at commit 45994d3: the pattern bench reads no wrong bit and disturbs no cell at all five corners on the extracted column (SIGNOFF PASS of the column's configuration); the column bench gives a swing of 98.7 to 99.9 % of VDD at the five corners
+     - CI run at commit 94ee6f7: the pattern bench reads no wrong bit and disturbs no cell at all five corners on the extracted column (SIGNOFF PASS of the column's configuration); the column bench gives a swing of 98.7 to 99.9 % of VDD at the five corners

@@ -41,4 +41,4 @@ These runs shared the eight cores with up to seven others. In the ss_cold run wi
 
 Accuracy of trtol 20 with the 10 ns step, against the runs with the default settings: 283 line and Q crossings after the first microsecond at each cold corner, none lost, the largest shift 1.39 ns (ss_cold) and 0.83 ns (sf_cold). The stray-line peak read 2.07 mV at ss_cold and 4.14 mV at sf_cold, against 5.43 mV and 9.79 mV with the default settings; those two higher figures were both on RWL0 in the first cycle, while the hold latch was still resolving from 0 V, and after that cycle the default runs' highest peaks were 2.07 mV and 4.20 mV. The access bench at ss_cold with trtol 20 and the hold latch started idle took 10,830 iterations against 13,879 with the settings of commit 741841a, and read an access time of 141.08 ns against 141.09 ns, with no wrong bit; its stretch point at 500 ns clock read 12 wrong bits, as it did before. In mismatch sample 1 at ss_cold the access time read 258.39 ns with trtol 20 and 256.69 ns with the default trtol (the same deck otherwise), recovery 42.7 ns against 46.0 ns, no wrong bit in either, with 12,685 iterations against 16,402.
 
-The array bench therefore takes trtol 20 with the 10 ns maximum step. The access bench took it too in the CI run at commit c53a51a, where its run at tt and 0.40 V (the stretch row low_supply) stopped with 'Timestep too small' at 3.06 us, again naming `xctl.clkb`, while its ten other runs went through. It had run through with the default trtol in the CI run at commit 3d6016c, so the access bench went back to the default trtol. The energy, leakage and other benches keep the default too.
+The array bench therefore takes trtol 20 with the 10 ns maximum step. The access bench took it too in the CI run at commit c53a51a, where its run at tt and 0.40 V (the stretch row low_supply) stopped with 'Timestep too small' at 3.06 us, again naming `xctl.clkb`, while its ten other runs went through. It had run through with the default trtol in the CI run at commit 3d6016c, so the access bench went back to the default trtol. The energy, leakage and other benches keep the default too. In the CI run at commit 94ee6f7 the array bench with trtol 20 ran through at all five corners with no wrong bit and no disturbed cell, a stray line peak of at most 5.06 mV (ff_hot) and 1957 to 2172 s of analysis a run, and all eleven access runs, the one at 0.40 V included, went through with the default trtol.
