@@ -26,8 +26,9 @@ cq3 q3 0 10f
 .meas tran vddh_v param='vddh'
 
 * A 10 ns maximum step, with the local truncation error allowed 20 times the tolerance (trtol 20 in
-* place of 7). Whole runs at ss_cold and sf_cold with trtol 20 took 20% less analysis time than with
-* the default and moved no line or Q crossing by more than 1.4 ns. Longer steps (20 or 50 ns) with a
+* place of 7). Whole runs at ss_cold and sf_cold with trtol 20 and the hold latch started idle took
+* 20% less analysis time than the earlier settings (default trtol, no start state for the latch) and
+* moved no line or Q crossing by more than 1.4 ns. Longer steps (20 or 50 ns) with a
 * larger trtol stopped ngspice with 'Timestep too small' during writes and reads at the cold corners
 * (see the note on the cold array runs).
 .options trtol=20

@@ -131,8 +131,10 @@ xothers_row15 rwl15 wwl15 vss other_columns
 xothers_select_wiring wcs vss cparasitic c=62f $ wiring, 3 columns of 20.8 fF
 xothers_select_gates wcs vss cparasitic c=71f $ 96 column-select gates (0.4/0.18) of 0.74 fF
 * A word position's sense and VGND enables reach one column in each of the four groups, so each also
-* drives three more columns. Their gates are measured the same way at ff_hot: the sense footer
-* (0.3/0.18) takes 0.57 fF, the VGND leg's NMOS (0.4/0.25) 0.96 fF and its PMOS (0.3/0.25) 0.62 fF.
+* drives three more columns. Their gate charge was measured at ff_hot only (the corner where the
+* other gates above are largest), gate from 0 to VDD, NMOS with drain, source and bulk at 0 V and
+* PMOS with them at VDD (see the note on the column layout): the sense footer (0.3/0.18) takes
+* 0.57 fF, the VGND leg's NMOS (0.4/0.25) 0.96 fF and its PMOS (0.3/0.25) 0.62 fF.
 xothers_sae_wiring sae vss cparasitic c=10.4f $ wiring, 3 columns' SAE straps of 3.45 fF
 xothers_sae_gates sae vss cparasitic c=1.7f $ 3 sense footers of 0.57 fF
 xothers_rden_wiring rden vss cparasitic c=12.5f $ wiring, 3 columns' RDEN straps of 4.17 fF

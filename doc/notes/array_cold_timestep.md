@@ -37,7 +37,7 @@ Longer steps still stop the cold runs. On whole array runs in copies of the proj
 | trtol 20, 10 ns maximum step | ran through: 0 errors, 0 disturbed, 1953 s of analysis | ran through: 0 errors, 0 disturbed, 2093 s |
 | default trtol, 10 ns maximum step, no .ic on the hold latch (the settings of commit 741841a) | 0 errors, 0 disturbed, 2441 s | 0 errors, 0 disturbed, 2579 s |
 
-These runs shared the eight cores with up to seven others. In the ss_cold run with trtol 20 and the 50 ns step, KLU reported a singular matrix (numerical rank 357 of 15,454 equations) just before the stop; a copy of that deck without KLU stopped at the same instant, so the stop does not come from the solver. The other stopped runs reported no singular matrix. With the 10 ns step and trtol 20, a copy of the failing ss_cold deck ran past 5.68 us.
+These runs shared the eight cores with up to seven others. In the ss_cold run with trtol 20 and the 50 ns step, KLU reported a singular matrix (numerical rank 357 of 15,454 equations) just before the stop; a copy of that deck without KLU stopped at the same instant, so the stop does not come from KLU. The other stopped runs reported no singular matrix. With the 10 ns step and trtol 20, a copy of the failing ss_cold deck ran past 5.68 us.
 
 Accuracy of trtol 20 with the 10 ns step, against the runs with the default settings: 283 line and Q crossings after the first microsecond at each cold corner, none lost, the largest shift 1.39 ns (ss_cold) and 0.83 ns (sf_cold). The stray-line peak read 2.07 mV at ss_cold and 4.14 mV at sf_cold, against 5.43 mV and 9.79 mV with the default settings; those two higher figures were both on RWL0 in the first cycle, while the hold latch was still resolving from 0 V, and after that cycle the default runs' highest peaks were 2.07 mV and 4.20 mV. The access bench at ss_cold with trtol 20 and the hold latch started idle took 10,830 iterations against 13,879 with the settings of commit 741841a, and read an access time of 141.08 ns against 141.09 ns, with no wrong bit; its stretch point at 500 ns clock read 12 wrong bits, as it did before. In mismatch sample 1 at ss_cold the access time read 258.39 ns with trtol 20 and 256.69 ns with the default trtol (the same deck otherwise), recovery 42.7 ns against 46.0 ns, no wrong bit in either, with 12,685 iterations against 16,402.
 

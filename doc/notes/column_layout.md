@@ -91,3 +91,31 @@ The two keeper devices face each other across the centre line, so the implant is
 The keeper and sense-amplifier pairs are cross-coupled, so the RBL and RBLB tracks of a periphery row overlap. In the first cut RBLB lay beside the full-width PRE_B and SAE tracks and RBL did not, which put 2.8 fF from PRE_B and 1.9 fF from SAE on RBLB against 0.5 fF and none on RBL. A rising SAE lifted RBLB alone by about 34 mV, more than the latch's own offset. The full-width supply tracks on both sides of the bitline pair remove that difference.
 
 The first drawn column read wrongly in all 10 reads at ss_cold, because its rails ran beside the storage-node tracks and VGND held 119 fF. The slow reads were the first after a write, when VGND starts from VDD.
+
+## Gate loads of the word-position enables
+
+Since each word position has its own sense and VGND enables, the pattern bench also carries the three other columns that SAEW and VEN reach. Their straps are the extracted column's own share of SAE and RDEN (3.45 fF and 4.17 fF, summed from `signoff extract signoff/column.toml column`). Their gate charge was measured in ngspice at ff_hot only (0.55 V, 70 C, mos_ff), the gate ramped from 0 to 0.55 V in 10 ns and the charge taken as the integral of the gate current: NMOS 0.3/0.18 (sense footer) 0.311 fC, NMOS 0.4/0.25 (VGND leg) 0.529 fC, PMOS 0.3/0.25 (VGND leg, drain, source and bulk at VDD) 0.341 fC, that is 0.57, 0.96 and 0.62 fF at 0.55 V. The other corners were not run for these three devices. The deck:
+
+```
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.temp 70
+.param vdd=0.55
+vg g 0 pwl(0 0 10n {vdd})
+vn1 gn1 g 0
+vn2 gn2 g 0
+vp1 gp1 g 0
+vdd vdd 0 {vdd}
+XN1 0 gn1 0 0 sg13_lv_nmos w=0.3u l=0.18u
+XN2 0 gn2 0 0 sg13_lv_nmos w=0.4u l=0.25u
+XP1 vdd gp1 vdd vdd sg13_lv_pmos w=0.3u l=0.25u
+.tran 0.05n 10n
+.control
+run
+meas tran qn1 integ i(vn1) from=0 to=10n
+meas tran qn2 integ i(vn2) from=0 to=10n
+meas tran qp1 integ i(vp1) from=0 to=10n
+.endc
+.end
+```
+
+With these loads the pattern bench read 0 errors at tt (`signoff sim signoff/column.toml pattern --corner tt`) and at all five corners in the CI run at commit 94ee6f7.
