@@ -1,6 +1,6 @@
 # CI run time
 
-The CI run of `make test` at commit 94ee6f7 on 2026-12-22 took 45 min 14 s (2714 s) of wall time for the whole of `.ci/run` on eight cores (18:13 to 18:59), from a clean clone with an empty HOME. That is under the 60 minutes allowed for a landing. `make test` took 2709 s of it, and the macro's `signoff run` 2701 s. The macro's run ended SIGNOFF OPEN, with only the six rows of the model, the self-test controller and the flow failing, all of them on the pending list as not built; the drawn column's run ended SIGNOFF PASS.
+The last CI run, of commit 5ccdc5c on 2026-12-22, took 44 min 32 s (2672 s) of wall time for the whole of `.ci/run` on eight cores (19:07 to 19:54), from a clean clone with an empty HOME. That is under the 60 minutes allowed for a landing. `make test` took 2668 s of it, and the macro's `signoff run` 2660 s. It printed the same table of figures as the run at commit 94ee6f7 before it, whose split is given below (45 min 14 s, `make test` 2709 s, the macro's run 2701 s); in the run at 5ccdc5c the array runs took 1811 to 2040 s of analysis and the access runs 347 to 601 s. The macro's run ended SIGNOFF OPEN, with only the six rows of the model, the self-test controller and the flow failing, all of them on the pending list as not built; the drawn column's run ended SIGNOFF PASS.
 
 | part | time |
 |---|---|
@@ -22,5 +22,6 @@ The five array runs start first and hold five of the eight cores for about 36 mi
 | 3d6016c | 66 min 55 s (4015 s) | energy and leakage benches on one macro each |
 | c53a51a | 50 min 14 s (3014 s) | read-flag hold latch started in its idle state; trtol 20 in the array and access benches; column sign-off on one worker; arrays 2265 to 2521 s. The access run at tt and 0.40 V (stretch row low_supply) stopped with 'Timestep too small' |
 | 94ee6f7 | 45 min 14 s (2714 s) | access bench back to the default trtol; access rows first among the project's rows |
+| 5ccdc5c | 44 min 32 s (2672 s) | comments and notes only; the same figures |
 
 The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs. The run-time estimates of the model bench (5 min a corner), the self-test bench (1 min) and the flow (10 min) in the architecture's table of benches are not measured yet, since those benches are not built.
