@@ -1,0 +1,270 @@
+"""Tests of the model bench's fits and measurements, and of the model in Icarus."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+from readout import ReadoutError  # noqa: E402
+
+TCLK = 1e-6
+VDD, VDDH = 0.5, 1.2
+ICARUS = shutil.which("iverilog") and shutil.which("vvp")
+
+
+# read-stack law
+
+def law_currents(supplies, temp, vt, slope):
+    return [model.read_current(vdd, temp, vt, slope) for vdd in supplies]
+
+
+def test_read_stack_fit_recovers_the_law():
+    supplies = [0.45, 0.50, 0.55]
+    vt, slope = model.fit_read_stack(supplies, law_currents(supplies, 27.0, 0.42, 1.38), 27.0)
+    assert vt == pytest.approx(0.42, abs=1e-9)
+    assert slope == pytest.approx(1.38, rel=1e-9)
+
+
+def test_read_stack_fit_sees_a_doubled_current():
+    supplies = [0.40, 0.45, 0.50]
+    currents = [2 * current for current in law_currents(supplies, 0.0, 0.42, 1.38)]
+    vt, slope = model.fit_read_stack(supplies, currents, 0.0)
+    assert slope == pytest.approx(1.38, rel=1e-9)
+    assert vt == pytest.approx(0.42 - 1.38 * model.thermal_voltage(0.0) * math.log(2), abs=1e-9)
+
+
+def test_read_stack_fit_takes_the_supplies_in_any_order():
+    supplies = [0.55, 0.45, 0.50]
+    vt, slope = model.fit_read_stack(supplies, law_currents(supplies, 70.0, 0.38, 1.5), 70.0)
+    assert (vt, slope) == pytest.approx((0.38, 1.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [[1e-7, 0.0, 3e-7], [1e-7, -2e-7, 3e-7], [1e-7, math.nan, 3e-7], [1e-7, 2e-7], [3e-7, 2e-7, 1e-7]])
+def test_read_stack_fit_refuses_bad_currents(currents):
+    with pytest.raises(model.BenchError):
+        model.fit_read_stack([0.45, 0.50, 0.55], currents, 27.0)
+
+
+def test_read_stack_fit_refuses_one_supply():
+    with pytest.raises(model.BenchError):
+        model.fit_read_stack([0.5, 0.5], [1e-7, 1e-7], 27.0)
+
+
+# trip line and bitline capacitance
+
+def test_line_fit_gives_the_middle_level_and_slope():
+    level, slope = model.fit_line([0.40, 0.45, 0.50], [0.150, 0.160, 0.170])
+    assert level == pytest.approx(0.160)
+    assert slope == pytest.approx(0.2)
+    assert model.fit_line([0.50, 0.40, 0.45], [0.170, 0.150, 0.160]) == pytest.approx((0.160, 0.2))
+
+
+def test_line_fit_refuses_a_missing_level():
+    with pytest.raises(model.BenchError):
+        model.fit_line([0.40, 0.45, 0.50], [0.150, 0.160])
+
+
+def test_bitline_capacitance():
+    assert model.bitline_capacitance(500e-9, 150e-9, 164e-9, 0.2) == pytest.approx(35e-15)
+    with pytest.raises(model.BenchError):
+        model.bitline_capacitance(500e-9, 164e-9, 150e-9, 0.2)
+    with pytest.raises(model.BenchError):
+        model.bitline_capacitance(-500e-9, 150e-9, 164e-9, 0.2)
+
+
+# read timing
+
+def ramp(times, points):
+    """Piecewise-linear wave through (time, level) points, flat outside them."""
+    values = []
+    for moment in times:
+        if moment <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        level = points[-1][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                level = v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+                break
+        values.append(level)
+    return values
+
+
+def read_waves(access, wordline=20e-9, swing=0.4, back=60e-9):
+    """Reads in cycles 1 and 2 of row 0 (Q to 1) and row 15 (Q to 0), with the given access of each."""
+    times = [index * 1e-9 for index in range(0, 3601)]
+    clock = [(0.0, 0.0)]
+    for cycle in range(3):
+        rise, fall = (cycle + 0.5) * TCLK, (cycle + 1) * TCLK
+        clock += [(rise, 0.0), (rise + 2e-9, VDDH), (fall, VDDH), (fall + 2e-9, 0.0)]
+    edge = 1e-9
+    waves = {"time": times, "clk": ramp(times, clock)}
+    sense, q0, rwl0, rwl15, rbl0, rblb0 = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
+    for index, (cycle, line) in enumerate(((1, rwl0), (2, rwl15))):
+        rise, fall = (cycle + 0.5) * TCLK, (cycle + 1) * TCLK
+        line += [(rise + wordline - edge, 0.0), (rise + wordline + edge, VDD), (fall, VDD), (fall + 2e-9, 0.0)]
+        sense += [(fall, 0.0), (fall + 4e-9, VDD), (fall + 100e-9, VDD), (fall + 104e-9, 0.0)]
+        falling = rbl0 if index == 0 else rblb0
+        falling += [(rise + wordline, VDD), (fall, VDD - swing), (fall + 20e-9, 0.0), (fall + back - 10e-9, 0.0), (fall + back, VDD)]
+        level = VDDH if index == 0 else 0.0
+        q0 += [(fall + access[index] - edge, VDDH - level), (fall + access[index] + edge, level)]
+    for name, points in (("sae", sense), ("q0", q0), ("rwl0", rwl0), ("rwl15", rwl15), ("rbl0", rbl0), ("rblb0", rblb0)):
+        waves[name] = ramp(times, points)
+    return waves
+
+
+READS = [(1, 0, 0b1111), (2, 15, 0b0000)]
+
+
+def timing(waves):
+    return model.read_timing(waves, READS, TCLK, VDD, VDDH, bits=[0], columns=[0])
+
+
+@pytest.mark.parametrize("access", [(40e-9, 70e-9), (70e-9, 40e-9)])
+def test_read_timing_takes_the_slowest_read(access):
+    # CLK crosses half VDDH 1 ns into its edge, and SAE crosses half VDD 2 ns into its own.
+    figures = timing(read_waves(access))
+    assert figures["access"] == pytest.approx(69e-9, abs=0.1e-9)
+    assert figures["wordline"] == pytest.approx(19e-9, abs=0.1e-9)
+    assert figures["swing"] == pytest.approx(0.4 + 0.1 * (VDD - 0.4), abs=1e-3)
+    assert figures["work"] == pytest.approx(58e-9, abs=0.1e-9)
+
+
+def test_read_timing_counts_a_stuck_bit_as_the_whole_low_phase():
+    figures = timing(read_waves((40e-9, 900e-9)))
+    assert figures["access"] == pytest.approx(0.5 * TCLK, abs=0.1e-9)
+
+
+def test_read_timing_needs_every_trace():
+    waves = read_waves((40e-9, 70e-9))
+    del waves["sae"]
+    with pytest.raises(ReadoutError):
+        timing(waves)
+
+
+def test_read_timing_needs_a_moving_q():
+    waves = read_waves((40e-9, 70e-9))
+    waves["q0"] = [0.0] * len(waves["time"])
+    with pytest.raises(ReadoutError):
+        model.read_timing(waves, [(1, 0, 0b0000), (2, 15, 0b0000)], TCLK, VDD, VDDH, bits=[0], columns=[0])
+
+
+# bench plumbing
+
+def test_environment_must_be_complete(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDH", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(model.BenchError):
+        model.environment()
+
+
+def test_top_levels_hold_no_leaf_cells():
+    text = model.top_levels()
+    assert ".subckt kunzite_sram " in text and ".subckt array " in text
+    assert ".include" not in text.lower()
+    assert ".subckt column " not in text and ".subckt control " not in text
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is missing")
+def test_a_failed_simulation_stops_the_bench(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.run_ngspice(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nxmissing a 0 nosuchcell\n.tran 1n 10n\n.end\n")
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is missing")
+def test_a_missing_measure_stops_the_bench(tmp_path):
+    measures = model.run_ngspice(tmp_path, "plain", "* plain deck\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran level find v(a) at=5n\n.end\n")
+    assert model.need(measures, "level", "plain") == pytest.approx(1.0)
+    with pytest.raises(model.BenchError):
+        model.need(measures, "current", "plain")
+
+
+# model in Icarus
+
+TYPICAL = {"I_SPECIFIC": 100e-9, "VT_READ": 0.45, "N_READ": 1.4, "VT_TEMPCO": -0.8e-3, "T_WORDLINE": 20e-9, "T_PATH": 60e-9,
+           "T_PRECHARGE": 30e-9, "C_BITLINE": 35e-15, "SENSE_OFFSET": 30.9e-3, "V_TRIP": 0.18, "TRIP_SLOPE": 0.4,
+           "TRIP_TEMPCO": 0.0, "WBL_LOW": 0.0, "V_FIT": 0.5, "T_FIT": 27.0}
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_model_bench_reads_back_at_the_fit_point(tmp_path):
+    figures = model.run_model(tmp_path, TYPICAL, 0.5, 27.0)
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(60.0, abs=0.01)
+    assert figures["law_access_ns"] == pytest.approx(60.0, abs=0.01)
+    assert figures["margin_mv"] == pytest.approx(180.0, abs=0.01)
+    assert figures["swing_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_model_access_follows_the_law_away_from_the_fit_point(tmp_path):
+    figures = model.run_model(tmp_path, TYPICAL, 0.45, 27.0)
+    law = (0.45 / 0.5) * model.read_current(0.5, 27.0, 0.45, 1.4) / model.read_current(0.45, 27.0, 0.45, 1.4)
+    assert figures["access_ns"] == pytest.approx(60.0 * law, rel=1e-4)
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_model_fails_where_the_write_margin_is_negative(tmp_path):
+    figures = model.run_model(tmp_path, dict(TYPICAL, V_TRIP=-0.01), 0.5, 27.0)
+    assert figures["errors"] == 12
+
+
+def behaviour(tmp_path, **parameters):
+    """Run the model's behaviour testbench and return its lines as a dictionary."""
+    binary = tmp_path / "behaviour.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [f"-Pmodel_tb.{name}={value}" for name, value in parameters.items()]
+    command += [str(ROOT / "model" / "kunzite_sram.sv"), str(ROOT / "tests" / "cases" / "model_tb.sv")]
+    subprocess.run(command, check=True, capture_output=True, timeout=60)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=60).stdout
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_write_then_read_returns_the_data(tmp_path):
+    found = behaviour(tmp_path)
+    assert found == {"read": "0110", "stored": "0110", "disabled": "0000"}
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_negative_margin_leaves_the_cell_unchanged(tmp_path):
+    found = behaviour(tmp_path, V_TRIP=-0.01)
+    assert found["stored"] == "1010" and found["read"] == "1010"
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_access_past_the_low_phase_gives_unknown_data(tmp_path):
+    assert behaviour(tmp_path, T_PATH=499e-9)["read"] == "0110"
+    assert behaviour(tmp_path, T_PATH=501e-9)["read"] == "xxxx"
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_swing_below_the_sense_offset_gives_unknown_data(tmp_path):
+    assert behaviour(tmp_path, C_BITLINE=1e-9)["read"] == "xxxx"
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_late_precharge_spoils_the_next_read(tmp_path):
+    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=430e-9), 0.5, 27.0)["errors"] == 0
+    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=450e-9), 0.5, 27.0)["errors"] == 8
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_model_bench_times_an_access_shorter_than_the_launch_delay(tmp_path):
+    # The pins move 10 ns after the falling edge, and raising OE must not count as an access.
+    assert model.run_model(tmp_path, dict(TYPICAL, T_PATH=4e-9), 0.5, 27.0)["access_ns"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_model_edges_must_follow_the_access_law():
+    model.check_model_timing({"errors": 0, "access_ns": 60.0, "law_access_ns": 60.004})
+    model.check_model_timing({"errors": 12, "law_access_ns": 600.0})
+    with pytest.raises(model.BenchError):
+        model.check_model_timing({"errors": 0, "access_ns": 30.0, "law_access_ns": 60.0})
+    with pytest.raises(model.BenchError):
+        model.check_model_timing({"errors": 0, "law_access_ns": 60.0})
