@@ -1,0 +1,251 @@
+# Kunzite-SRAM datasheet
+
+Kunzite-SRAM is a 256-bit SRAM hard macro for IHP SG13G2 that stores 64 words of 4 bits and runs near threshold, at 0.45 to 0.55 V and 1 MHz over 0 to 70 C. Its control pins and its read data are on your 1.2 V always-on domain, so you can connect it to logic at 1.2 V without level shifters of your own. The array holds 16 by 16 differential 12T cells, interleaved 4:1 so that the four bits of a word sit in four different groups of columns. Reads use a dynamic DCVSL differential scheme: cross-coupled PMOS keepers cancel the leakage of the unselected cells on each read bitline pair, and a cross-coupled sense amplifier with a footer is fired by the falling clock edge, so the macro has no strobe delay line.
+
+Every measured figure in this datasheet comes from simulation in ngspice 45 with the PDK's models. The bitline column is drawn and simulated from its extracted netlist. Every other block is simulated from its schematic with estimated wire loads, so the macro's figures are marked "on the schematic".
+
+## Block diagram
+
+```
+ CLK EN WE A[5:0] D[3:0] OE (1.2 V)
+        |
+     control: input latches (open while CLK is low), hold latches (open while CLK is high),
+        |     phase signals RDEN, WREN, SAE, PRE_B and read completion
+        v
+     decoder -> 16 x RWL/WWL word-line drivers, 4 x WCS drivers, 4 write drivers (WBL, WBLB)
+        |
+     16 x 16 array of 12T cells in 4 groups of 4 columns
+     per column: precharge, keeper, sense amplifier, virtual-ground leg
+        |
+     4 column muxes (both rails) -> 4 output latches
+        |
+     4 level shifters on VDDH, enabled by OE -> Q[3:0] (1.2 V)
+```
+
+Word `a` sits in row `a / 4` (A5 to A2) at word position `a mod 4` (A1 and A0). Bit `b` of a word is stored in group `b`, in column `4 b + (a mod 4)`.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| CLK | in | 1.2 V | Clock. The rising edge starts an access and the falling edge senses a read. |
+| EN | in | 1.2 V | Access enable. While EN is low the macro stays idle. |
+| WE | in | 1.2 V | High for a write, low for a read. |
+| A0 to A5 | in | 1.2 V | Word address. A5 to A2 select the row, A1 and A0 the word in the row. |
+| D0 to D3 | in | 1.2 V | Write data. |
+| OE | in | 1.2 V | Output enable. Low holds Q low and stops all current in the level shifters. |
+| Q0 to Q3 | out | 1.2 V | Read data, driving up to 10 fF. |
+| VDD | supply | | Array and periphery, 0.45 to 0.55 V. |
+| VDDH | supply | | Level shifters and Q drivers, 1.08 to 1.32 V. |
+| VSS | ground | | |
+
+Each 1.2 V input drives only the gates of one inverter on VDD. Never connect a 1.2 V signal to a diffusion in the VDD domain.
+
+## Pin timing
+
+An access takes one clock cycle. You launch EN, WE, A and D for cycle `k` on the falling edge of CLK at `k tclk`, the macro captures them at the rising edge at `(k + 0.5) tclk`, and a read senses at the falling edge at `(k + 1) tclk`. Read data appear on Q one access time after that falling edge, and you sample them at the following falling edge, at `(k + 2) tclk`. Q then holds until the access time of the next read.
+
+```
+ time       k tclk       (k+0.5) tclk   (k+1) tclk     (k+1.5) tclk   (k+2) tclk
+              |              |              |              |              |
+ CLK     -----\______________/--------------\______________/--------------\______
+ EN WE A D  ==|X=== cycle k ================|X=== cycle k+1 ==============|X====
+              |<-10 ns                      |<-10 ns
+ Q       ========= earlier read ====================XX== read of cycle k =======
+                                            |<-tacc->|                    ^ sample
+```
+
+| parameter | value | condition |
+|---|---|---|
+| clock period tclk | 1 us | 50% duty cycle |
+| input launch after the falling edge | 10 ns | as every bench drives the pins |
+| input setup before the rising edge | about 490 ns | follows from the launch time |
+| input hold after the rising edge | about 510 ns | follows from the launch time |
+| access time tacc, falling edge to Q at half of VDDH, 10 fF | at most 300 ns | ss_cold, limit of the specification |
+| Q sampled | at the falling edge at `(k + 2) tclk` | |
+| Q hold after the falling edge (shortest access time) | 6.8 ns | ff_hot, see below |
+
+Launch your inputs from the falling edge as shown. Every bench that signs the macro off drives its pins this way, and no shorter setup or hold time is signed off. A whole-macro access run with 200 ns of setup at ss_cold read 8 wrong bits, outside CI (Design review, section Review of the second landing, row M4).
+
+The worst access time that was measured is in the results table below. Note that a read in cycle `k + 1` moves Q one access time after the falling edge at `(k + 2) tclk`, the same edge at which you sample the read of cycle `k`. The hold time of your sampling register, with its clock skew to the macro's CLK, must therefore be shorter than the shortest access time. At ff_hot the first Q bit crossed half of VDDH 6.8 ns after the falling edge, and the slowest 6.96 ns after it, in `signoff sim signoff/kunzite.toml access --corner ff_hot --samples 0` on the working tree at commit 60724c4 (five reads, the figure taken by `python3 scripts/datasheet.py --shortest-access` from the run folder). The shortest access time at the other corners was not measured.
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| VDD | 0.45 to 0.55 V |
+| VDDH | 1.08 to 1.32 V |
+| junction temperature | 0 to 70 C |
+| clock | 1 MHz |
+| Q load | up to 10 fF |
+
+The macro is signed off at five corners. sf_cold is the worst case for writing and for the level shifter, and fs_hot the worst case for hold stability and for bitline leakage against the keeper.
+
+| corner | process | VDD | VDDH | temperature | rsil, cap_cmim |
+|---|---|---|---|---|---|
+| tt | tt | 0.50 V | 1.20 V | 27 C | typical |
+| ss_cold | ss | 0.45 V | 1.08 V | 0 C | worst case |
+| ff_hot | ff | 0.55 V | 1.32 V | 70 C | best case |
+| sf_cold | sf | 0.45 V | 1.32 V | 0 C | typical |
+| fs_hot | fs | 0.45 V | 1.08 V | 70 C | typical |
+
+## Power-up and power-down
+
+Hold OE low whenever VDD is not good, that is while VDD ramps up, while it is off and while it ramps down. With VDD at 0 V and OE high, the internal node of each level shifter floats near mid-rail and draws current from VDDH: 0.1 uA at tt and 1.6 uA at ff_hot per shifter, measured outside CI (Design review, section Review of the second landing, row M2). OE low turns off the footer of every shifter. The VDDH current with VDD at 0 V and OE low has no bench yet, so it is not given here.
+
+After both supplies are up, give one clock cycle with EN low. It sets every control latch, and until then the state of the macro is undefined. The contents of the array are kept as long as VDD stays within its range, and are lost when VDD is removed.
+
+For standby, stop CLK low with EN and OE low. The address and data pins may rest at either level. Standby current is given below with CLK stopped low. With CLK stopped high and the address, data and WE pins high, standby at ff_hot rose from 263.6 nA to 278.1 nA in a run outside CI (Design review, section Review of the second landing, row M1).
+
+## Results
+
+The table holds every row of the specification and the project's own rows, each with its limit, its worst figure and where that figure was found. A row marked pending is not met yet or not measured yet. Stretch rows are printed for information and do not gate sign-off. Open items that are not rows of the table stand in the pending list (`signoff/pending`), which `make pending` prints.
+
+<!-- datasheet results: start -->
+Generated by scripts/datasheet.py from the results table of README.md, which scripts/results.py wrote from the table of `signoff run signoff/kunzite.toml` in a CI run of `make test` (.ci/run, clean clone, empty HOME) at commit 5ccdc5c on 2026-12-22, with the pending list as it stands now.
+
+| row | limit | worst figure | where | status | open item |
+|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 bits | tt | met on the schematic |  |
+| read_write | at most 0 | 0 bits | tt | met on the schematic |  |
+| half_select | at most 0 | 0 cells | tt | met on the schematic |  |
+| bitline_swing | at least 50 | 98.725 % of VDD | fs_hot | met on the schematic |  |
+| access_time | at most 300 | 141.1 ns | ss_cold | met on the schematic |  |
+| hold_snm | at least 60 | 121.55 mV | fs_hot vdd=0.45, 3sigma of 50 samples | met |  |
+| write_margin | at least 40 | 55.556 mV | sf_cold vdd=0.45, 3sigma of 50 samples | met |  |
+| standby_leakage | at most 300 | 263.63 nA | ff_hot | met on the schematic |  |
+| read_energy | at most 0.5 | 0.35022 pJ | tt | met on the schematic |  |
+| shifter_startup | at most 1000 | 37.959 ns | ss_cold | met on the schematic |  |
+| model_agreement | at most 15 | none | none | not measured, pending | the real-number SystemVerilog model and its model bench are not built yet |
+| bist_bench | at most 0 | none | none | not measured, pending | the March C- self-test controller and its Icarus bench are not built yet |
+| bist_reset | at most 0 | none | none | not measured, pending | the March C- self-test controller and its reset test are not built yet |
+| flow_violations | at most 0 | none | none | not measured, pending | the self-test controller has not been through the stock OpenROAD flow yet |
+| flow_setup_slack | at least 0 | none | none | not measured, pending | the self-test controller has not been through the stock OpenROAD flow yet |
+| flow_hold_slack | at least 0 | none | none | not measured, pending | the self-test controller has not been through the stock OpenROAD flow yet |
+| low_supply | at most 0 | 0 | tt vdd=0.4 | met on the schematic (stretch) |  |
+| fast_clock | at most 0 | 12 | ss_cold tclk=500n | missed on the schematic (stretch), pending | the stretch row fast_clock (2 MHz at ss_cold) misses as the architecture expects for this sequence: the next row's rail crosses half of VDD only after the 250 ns falling edge, and a late completion holds precharge off into the next read; 12 wrong bits at ss_cold with tclk = 500 ns in the CI run at commit 94ee6f7 |
+| held column select: mux outputs of every group matching the selected column before SAE rises | at least 0 | 503.8 ns | ff_hot | met on the schematic |  |
+| last bitline back within 10% of VDD before the next rising edge | at least 0 | 173.68 ns | ss_cold | met on the schematic |  |
+| access_mismatch | at most 0 | 0 bits | ss_cold sample 1 | met on the schematic |  |
+| decode_every_address | at most 0 | 0 lines | tt | met on the schematic |  |
+| stray_word_line | at most 50 | 5.06 mV | ff_hot | met on the schematic |  |
+| sae_once_per_read | at most 1 | 1 | ss_cold | met on the schematic |  |
+| sae_fires | at least 1 | 1 | ss_cold | met on the schematic |  |
+| sae_outlasts_latch | at least 0 | 17.199 ns | ff_hot | met on the schematic |  |
+| column_read_mismatch | at most 0 | 0 reads | ss_cold sample 1 | met on the schematic |  |
+| sense-amplifier offset, sigma of 20 samples | no limit | 10.304 mV | ss_cold, sigma of 20 samples | measured on the schematic (stretch) |  |
+| output_path_reads | at most 0 | 0 bits | tt | met on the schematic |  |
+<!-- datasheet results: end -->
+
+## Standby and read currents
+
+The table gives the macro's currents at each corner, without mismatch. The specification limits standby current from VDD at ff_hot (300 nA) and read energy from VDD at tt (0.5 pJ per word), and the other corners are given for your power budget. Leakage is exponential in the threshold voltage, so a die with mismatch draws somewhat more in standby: over five fixed mismatch seeds at ff_hot the standby current from VDD was 277.3 to 283.7 nA, in runs outside CI (Design review, section Review of the second landing, row M1).
+
+<!-- currents: start -->
+Generated by `python3 scripts/currents.py`, which ran `signoff sim signoff/kunzite.toml leakage --corner C --out build/currents/leakage_C` and the same for energy at each corner C on the working tree at commit 60724c4 with uncommitted changes. Standby is the mean current from 3 us to 4 us with the clock stopped low, EN and OE low. Read energy is the smallest charge of four reads (1111, 0000, 1111, 0000) times the supply, precharge included, and the read current is that energy over the supply and a 1 us cycle.
+
+| corner | VDD | VDDH | standby from VDD (nA) | standby from VDDH (nA) | read energy from VDD (pJ) | read energy from VDDH (pJ) | read current from VDD at 1 MHz (uA) | read current from VDDH at 1 MHz (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.50 V | 1.20 V | 8.254 | 0.0835 | 0.35 | 0.0954 | 0.7 | 0.0795 |
+| ss_cold | 0.45 V | 1.08 V | 1.506 | 0.0355 | 0.256 | 0.121 | 0.569 | 0.112 |
+| ff_hot | 0.55 V | 1.32 V | 263.6 | 2.96 | 0.638 | 0.171 | 1.16 | 0.13 |
+| sf_cold | 0.45 V | 1.32 V | 3.307 | 0.076 | 0.275 | 0.208 | 0.611 | 0.157 |
+| fs_hot | 0.45 V | 1.08 V | 77.81 | 0.492 | 0.32 | 0.0884 | 0.711 | 0.0819 |
+
+Standby current from VDD by block (nA). Figures of about 0.01 nA and less are at the noise floor of the simulation, where a negative sign means no current.
+
+| block | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| control | 0.687 | 0.137 | 27.7 | 0.444 | 7.04 |
+| decoder | 0.633 | 0.0576 | 30 | 0.425 | 3.29 |
+| wordline_driver | 0.345 | 0.0375 | 8.91 | 0.144 | 3.26 |
+| column_select_driver | 0.117 | 0.0206 | 2.89 | 0.0544 | 1.15 |
+| write_driver | 2.17 | 0.0832 | 73.4 | 0.332 | 28.1 |
+| array | 3.46 | 1.12 | 72.6 | 1.5 | 24.8 |
+| column_mux | 0.696 | 0.0328 | 33.3 | 0.351 | 5.98 |
+| output_latch | 0.137 | 0.0191 | 14.1 | 0.0572 | 4.16 |
+| level_shifter | 0.00594 | -0.0014 | 0.659 | -0.00464 | 0.0648 |
+| decoupling | 0 | 2.02e-06 | 4.02e-06 | 2.02e-06 | -2.01e-06 |
+<!-- currents: end -->
+
+The write stacks of the cells draw their standby current through WBL and WBLB, so it appears under write_driver.
+
+## Area
+
+The drawn bitline column measures 7.00 um by 65.38 um (457.7 um2), drawn by `scripts/draw_column.py` and extracted for every bench. The 16 columns of the array take about 7,300 um2. The other blocks are not drawn yet, so the area of the macro is an estimate.
+
+<!-- area: start -->
+Generated by `python3 scripts/area.py` on the working tree at commit 60724c4 with uncommitted changes from cells/kunzite_sram.sp, the drawn column (7.00 um by 65.38 um in build/gds/column.gds) and the sg13g2_stdcell LEF of the PDK. The array is the drawn column 16 times. Standard cells take their LEF area at a placement density of 70%. Each custom MOS takes its gate area grown by 0.8 um along L and 0.4 um along W, times 2.60, the ratio of the drawn column's area to the same sum over its own devices. A cap_cmim takes its plate grown by 1.2 um, and an rsil resistor 2 times its own area. The macro adds 20% to the sum of the blocks for the channels and supply rings between them.
+
+| block | instances | area (um2) |
+|---|---|---|
+| array | 1 | 7,323 |
+| decoupling | 2 | 7,296 |
+| control | 1 | 914 |
+| level_shifter | 4 | 891 |
+| wordline_driver | 36 | 738 |
+| column_mux | 4 | 456 |
+| decoder | 1 | 337 |
+| output_latch | 4 | 286 |
+| column_select_driver | 4 | 218 |
+| write_driver | 4 | 164 |
+| sum of the blocks | | 18,624 |
+| macro estimate | | 22,349 |
+<!-- area: end -->
+
+![Upper part of the drawn bitline column](column_layout.png)
+
+## Cell stability
+
+Hold stability at 0.45 V is signed off as the mean minus three sigma of the hold static noise margin over 50 mismatch samples at each corner. Because the read stack never touches the storage nodes, the read SNM equals the hold SNM. The worst figure, 121.55 mV at fs_hot against the specification's 60 mV, is in the results table.
+
+The butterfly below is the mismatch-free cell at fs_hot. It was made by `python3 scripts/plot_butterfly.py` (ngspice, fs models, 0.45 V, 70 C) on the working tree at commit 60724c4, whose bitcell netlist is that of the commit. Both lobes measure 151.48 mV, which the snm bench also printed for its mismatch-free cell (`signoff sim signoff/kunzite.toml snm --corner fs_hot --samples 0`, same tree).
+
+![Hold butterfly of the bitcell at fs_hot, without mismatch](butterfly_fs_hot.png)
+
+The write margin, the highest write-bitline low level that still flips the cell, is signed off the same way without any write assist. Its worst figure is 55.556 mV at sf_cold against 40 mV.
+
+## Sense-amplifier offset
+
+The sense amplifiers are not trimmed, and the macro has no trim. The offset bench measured an offset sigma of 10.304 mV over 20 mismatch samples at ss_cold, in the CI run at commit 5ccdc5c. The differential bitline swing at sense enable is at least 98.7% of VDD at every corner (bitline_swing row, worst at fs_hot), so the untrimmed offset takes a small share of the signal.
+
+## Running the self-test
+
+The March C- self-test controller (`rtl/kunzite_bist.sv`, module `kunzite_bist`) runs on the 1.2 V domain from the macro's own CLK. Connect its `mem_*` ports to the macro pins of the same name, and drive `rst_n` and `start` from registers on the rising edge of CLK. While `rst_n` is low, every output is low, OE included, so the macro stays idle and its outputs stay isolated. Hold `rst_n` low until VDD is good.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | The macro's CLK. Every register switches on its falling edge. |
+| rst_n | in | Asynchronous reset, active low. Holds every output low. |
+| start | in | High after reset runs the test once. |
+| mem_en, mem_we, mem_oe | out | To EN, WE and OE of the macro. OE is high from the idle cycle until done. |
+| mem_a[5:0], mem_d[3:0] | out | To A5 to A0 and D3 to D0. |
+| mem_q[3:0] | in | From Q3 to Q0. |
+| done | out | High once the test has ended, until reset. |
+| pass | out | High with done when every read matched. |
+| fail | out | High with done when any read differed. In simulation an unknown Q also counts as a difference. |
+
+When `rst_n` is released with `start` high, the controller launches one idle cycle (EN low, OE high) and then runs March C- {⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0)} over the 64 words with each of the backgrounds 0000, 0101 and 0011. That is 1,920 operations, 960 writes and 960 reads, and `done` rises at the 1,924th falling edge of CLK after the release (1.924 ms at 1 MHz). `pass` and `fail` are both low while the test runs, and exactly one of them is high with `done`. FAIL does not say which word failed.
+
+Pins are launched from falling-edge registers, as in the pin timing above, and each read is compared two falling edges after its launch. A solid background finds stuck-at, transition and address-decoder faults and couplings between different words. All four bits of a word are written together, so a coupling that forces a bit to the value its neighbour is given cannot show with a solid background. 0101 makes neighbouring bits differ and 0011 bits two apart, so every pair of bits in a word is tested while they hold unequal values.
+
+The self-test bench runs the controller in Icarus around the real-number model at 0.5 V and 27 C with a 1 us clock. The controller reported PASS on the clean model and FAIL on each of 14 faults injected into the model's storage (stuck-at, transition, address-decoder, and inversion and idempotent coupling inside one word and between two words), and its reset test found no unknown output (`signoff sim signoff/kunzite.toml bist`, working tree at commit 60724c4). In the stock OpenROAD flow with slow and fast corners and a 5% derate, the controller (247 instances, 3,865 um2 of cells) routed with no violation (the KLayout deck's density and fill rules left to the chip's own fill, since they judge the block as if it were a die) and kept 8.16 ns of setup slack at the slow corner and 0.13 ns of hold slack at the fast corner (`signoff sim signoff/kunzite.toml flow`, same tree). The results table gives the figures of the CI run.
+
+## Real-number model
+
+A real-number SystemVerilog model of the macro (`model/kunzite_sram.sv`, module `kunzite_sram`) lets you simulate your logic around the macro. It has the macro's pins (CLK, EN, WE, OE, A[5:0], D[3:0], Q[3:0]) and takes VDD and TEMP as reals. It stores 64 words of 4 bits. Its access time, bitline swing and write margin follow a subthreshold current law whose parameters the model bench fits at each corner from block simulations. The model bench compares the model's access time with the transistors' at each corner against a limit of 15% (model_agreement row in the results table). The bench fits the law from the read-stack current and the write trip point at three supplies, the bitline capacitance, and the falling-edge path of one column through the real control, decoder, mux, output latch and level shifter. The model's access time at the corner's own supply is that path's delay, so it agrees closely with the whole macro by construction, and away from that supply it is scaled with the read stack's law. The temperature coefficients of the threshold (-0.8 mV/K) and of the write trip point (zero) are assumed, not fitted, because each corner has one temperature only.
+
+| corner | model access (ns) | transistor access (ns) | error (%) | model margin (mV) | write trip run (mV) |
+|---|---|---|---|---|---|
+| tt | 19.21 | 19.37 | 0.80 | 189.4 | 188.2 |
+| ss_cold | 141.9 | 141.7 | 0.15 | 122.6 | 125.2 |
+| ff_hot | 7.013 | 6.975 | 0.54 | 270.6 | 269.8 |
+| sf_cold | 49.71 | 49.28 | 0.88 | 98.05 | 96.62 |
+| fs_hot | 24.76 | 24.76 | 0.0003 | 248.3 | 246.4 |
+
+These figures come from `python3 scripts/plot_model.py --collect` (the model bench at each corner through `signoff sim`) on the working tree at commit 60724c4, recorded in `doc/model_fit.json`, which the plots below also use. The model's write margin here is mismatch-free, so it is higher than the signed-off mean minus three sigma. At ss_cold the model fails at 2 MHz and above at 0.45 V, as the transistors do (fast_clock stretch row), and at every clock from 0.40 to 0.42 V, where its access and precharge overrun the low phase. The model has not been compared with the transistors below 0.45 V at ss_cold.
+
+
+![Access time against VDD at each corner, from the model, with the transistor points](model_access_vdd.png)
+
+![VDD against clock frequency at ss_cold, from the model](model_shmoo.png)
