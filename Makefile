@@ -8,7 +8,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 STAMP := build/.setup
 
-.PHONY: all typical test unit netlists check-generated bench gmid gds signoff pending clean
+.PHONY: all typical test unit netlists check-generated bench bist flow datasheet gmid gds signoff pending clean
 
 all: typical
 
@@ -37,6 +37,21 @@ typical: netlists gds
 # One bench at one corner: make bench BENCH=column CORNER=ss_cold
 bench: netlists gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
+
+# Self-test controller around the model in Icarus, and through the stock OpenROAD flow
+bist: $(STAMP)
+	signoff sim $(CONFIG) bist --out build/bist_sim
+
+flow: $(STAMP)
+	signoff sim $(CONFIG) flow --out build/flow_sim
+
+# Figures and plots of the datasheet that CI does not make: the model bench and the currents at
+# every corner, the area estimate and the butterfly. About 20 minutes on eight cores.
+datasheet: netlists gds
+	$(PYTHON) scripts/plot_model.py --collect
+	$(PYTHON) scripts/currents.py
+	$(PYTHON) scripts/area.py
+	$(PYTHON) scripts/plot_butterfly.py
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests

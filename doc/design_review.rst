@@ -149,3 +149,52 @@ The landed netlists, benches and pending list were read, and the access bench wa
      - A separate pattern bench on the drawn column carries the pattern, and the column bench keeps its short .ic deck for the swing.
      - pattern bench at every corner in the column's own configuration; column bench
      - CI run at commit 94ee6f7: the pattern bench reads no wrong bit and disturbs no cell at all five corners on the extracted column (SIGNOFF PASS of the column's configuration); the column bench gives a swing of 98.7 to 99.9 % of VDD at the five corners
+
+A review of the second landing read the landed netlists, benches, readout and pending list, and ran the leakage bench with the clock stopped high and with five fixed mismatch seeds, the level shifter with VDD at 0 V, and whole-macro access runs with 200 ns of setup and of hold, all outside CI. Its findings M1 to M6 are not repaired yet. Each stands in the pending list until its test runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 18 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - M1
+     - Standby at ff_hot with the clock stopped high and the address, data and WE pins high was 278.1 nA, and five fixed mismatch seeds with the clock stopped low gave 277.3 to 283.7 nA, so the worst die sits near 298 nA against 300 nA.
+     - high
+     - Cut standby leakage to 240 nA or less mismatch-free in both clock states, keeping hold SNM and write margin 20% over their limits.
+     - leakage bench at ff_hot in both clock states and with five fixed mismatch seeds
+     - open (pending list); CI run at commit 5ccdc5c: 263.6 nA with the clock stopped low, mismatch-free
+   * - M2
+     - With VDD at 0 V, VDDH up and OE high, node y of each shifter floats to 0.8 to 0.9 V and draws 0.1 uA at tt and 1.6 uA at ff_hot from VDDH.
+     - medium
+     - OE is the isolation control. It must be low whenever VDD is not good, which the datasheet states, and the self-test controller holds OE low in reset.
+     - startup bench with a VDD-off window, VDDH current with OE low (at most 10 nA) and high
+     - open (pending list) for the bench window; the self-test controller holds OE low in reset (self-test reset test)
+   * - M3
+     - ``sae_margin_ns`` finds the mux output's return after precharge and ``select_margin_ns`` looks for a case that the per-word VGND enables make impossible, so neither row can fail.
+     - high
+     - Measure SAE fall minus the output latch settling after its data rail falls, and SAE rise minus the last SELB line settling, each with readout tests.
+     - access bench at every corner; tests of the readout
+     - open (pending list)
+   * - M4
+     - With 200 ns of setup at ss_cold, the access sequence read address 0 as 0000 against 1111 in both reads (8 wrong bits), while every timing row of the access bench read as met.
+     - high
+     - Either the address path settles inside a stated setup with margin, or the datasheet states the setup that runs. Until a setup row runs, the README and the datasheet state only the launch that the benches run (10 ns after the falling edge).
+     - access sequence with the stated setup at ss_cold and hold at ff_hot, zero wrong bits
+     - open (pending list); the documents state only the timing that the benches run
+   * - M5
+     - The weakest of 512 read stacks at ss_cold sits near 3.3 sigma slow, about a quarter of the nominal current, with the macro's own window from RWL to SAE near 420 ns, which no bench runs.
+     - medium
+     - Column bench case at ss_cold with the selected cell's read devices shifted 3.3 sigma slow and the macro's own RWL and SAE edges.
+     - column bench at ss_cold with the shifted stack
+     - open (pending list)
+   * - M6
+     - The decode bench stops at ss_cold at its own clock buffer, so ten rows' line timing at the slow corner is not run.
+     - medium
+     - Find the node and mend the bench, and shorten it to each row once for a read and once for a write.
+     - decode bench at tt, ss_cold and ff_hot
+     - open (pending list)
