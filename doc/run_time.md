@@ -1,18 +1,22 @@
 # CI run time
 
-The last CI run, of commit 5ccdc5c on 2026-12-22, took 44 min 32 s (2672 s) of wall time for the whole of `.ci/run` on eight cores (19:07 to 19:54), from a clean clone with an empty HOME. That is under the 60 minutes allowed for a landing. `make test` took 2668 s of it, and the macro's `signoff run` 2660 s. It printed the same table of figures as the run at commit 94ee6f7 before it, whose split is given below (45 min 14 s, `make test` 2709 s, the macro's run 2701 s); in the run at 5ccdc5c the array runs took 1811 to 2040 s of analysis and the access runs 347 to 601 s. The macro's run ended SIGNOFF OPEN, with only the six rows of the model, the self-test controller and the flow failing, all of them on the pending list as not built; the drawn column's run ended SIGNOFF PASS.
+The last CI run, of commit e62149e on 2026-12-23, took 42 min 14 s (2533 s) of wall time for the whole of `.ci/run` on eight cores (00:19 to 01:01), from a clean clone with an empty HOME, and 278 CPU-minutes (277.3 min user and 1.1 min system, as `time bash .ci/run` printed them). That is under the 60 minutes allowed for a landing and under the 300 CPU-minutes that keep a machine with fewer cores inside the 120-minute limit, though above the aim of 240. `make test` took 2528 s of it. The macro's run ended SIGNOFF PASS, and the drawn column's SIGNOFF PASS.
 
 | part | time |
 |---|---|
 | system and Python packages, Python tests, generated-file check, the column drawing | under 1 min |
-| `signoff run signoff/column.toml` on one worker beside the macro's run (DRC 23 s, LVS, extraction, pattern bench at five corners 520 s, planted layout fault) | about 10 min, inside the macro's run |
-| `signoff run signoff/kunzite.toml` on eight workers | 2701 s |
-| array bench, five corners side by side | 1957 to 2172 s of analysis each (ss_cold 1957, ff_hot 1970, fs_hot 1989, tt 2142, sf_cold 2172) |
-| access bench, 11 runs (five corners, the two stretch points and four mismatch samples) | 348 to 581 s of analysis each |
-| energy bench at tt | 376 s of analysis |
-| leakage bench at ff_hot | 97 s of analysis |
+| `signoff run signoff/column.toml` on one worker beside the macro's run (DRC 14 s, LVS, extraction, pattern bench at five corners 326 s, planted layout fault) | about 6 min, inside the macro's run |
+| `signoff run signoff/kunzite.toml` on eight workers: every row | 2158 s |
+| array bench, five corners side by side | 1489 to 1644 s of analysis each (fs_hot 1489, ss_cold 1494, ff_hot 1554, tt 1633, sf_cold 1644) |
+| access bench, 11 runs (five corners, the two stretch points and four mismatch samples) | 272 to 432 s of analysis each |
+| model bench, five corners | about 3 to 4 min of wall time each, 733 s of ngspice analysis in all (block decks and the two-read macro deck) |
+| energy bench at tt | 273 s of analysis |
+| leakage bench at ff_hot | 71 s of analysis |
+| self-test bench in Icarus | a few seconds |
+| stock flow of the self-test controller | about 2 min on one core |
+| planted faults, after the rows | 364 s, nearly all of it the access bench at ss_cold under the SAE pull-up fault, on one core |
 
-The five array runs start first and hold five of the eight cores for about 36 minutes. signoff starts runs in the order of the rows, so the access bench's rows at every corner (select_margin, recovery, access_mismatch) now stand first among the project's own rows, and their runs share the other three cores with the short benches while the arrays run. In this run the decode bench at tt (one run of 128 cycles, after the rows above it in that order) started about two minutes before the arrays ended and ended the run some ten minutes after them; moving its row up too is the next lever.
+The planted faults run after every row has ended, so the access run of the SAE pull-up fault adds about six minutes of wall time on one core at the end. It is the cheapest fault that moves a figure of the model, since its row stands at one corner.
 
 ## What changed since the earlier runs
 
@@ -23,5 +27,6 @@ The five array runs start first and hold five of the eight cores for about 36 mi
 | c53a51a | 50 min 14 s (3014 s) | read-flag hold latch started in its idle state; trtol 20 in the array and access benches; column sign-off on one worker; arrays 2265 to 2521 s. The access run at tt and 0.40 V (stretch row low_supply) stopped with 'Timestep too small' |
 | 94ee6f7 | 45 min 14 s (2714 s) | access bench back to the default trtol; access rows first among the project's rows |
 | 5ccdc5c | 44 min 32 s (2672 s) | comments and notes only; the same figures |
+| e62149e | 42 min 14 s (2533 s), 278 CPU-minutes | model bench at five corners, self-test bench, stock flow and two more planted faults; the array runs took 1489 to 1644 s of analysis |
 
-The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs. The run-time estimates of the model bench (5 min a corner), the self-test bench (1 min) and the flow (10 min) in the architecture's table of benches are not measured yet, since those benches are not built.
+The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs. Against the architecture's estimates, the model bench took about 3 to 4 minutes a corner (estimate 5), the self-test bench a few seconds (1 min) and the flow about 2 minutes (10 min).
