@@ -36,3 +36,15 @@
 
   // Clock: cycle k rises at (k + 0.5) tclk and falls at (k + 1) tclk
   always #(TCLK_NS / 2) clk = ~clk;
+
+  // Run until done or the cycle limit, counting falling edges
+  int cycles;
+
+  task automatic run_to_done();
+    cycles = 0;
+    while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
+      @(negedge clk);
+      #(LAUNCH_NS);
+      cycles++;
+    end
+  endtask

@@ -50,8 +50,6 @@ module bist_reset_tb;
     check("after falling edge");
   end
 
-  int cycles;
-
   initial begin
     // Assert reset 1 ns in, so that the flip-flops see its falling edge, and check from 2 ns
     rst_n = 1'bx;
@@ -79,12 +77,7 @@ module bist_reset_tb;
     check("reset released again");
 
     // Run to the end and a few cycles past it
-    cycles = 0;
-    while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
-      @(negedge clk);
-      #(LAUNCH_NS);
-      cycles++;
-    end
+    run_to_done();
     repeat (5) @(negedge clk);
     #(TCLK_NS / 4);
     check("after done");

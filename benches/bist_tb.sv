@@ -110,8 +110,6 @@ module bist_tb;
     if (rst_n === 1'b1 && done !== 1'b1 && (pass !== 1'b0 || fail !== 1'b0))
       early++;
 
-  int cycles;
-
   initial begin
     choose_fault();
 
@@ -126,12 +124,7 @@ module bist_tb;
     start = 1'b1;
 
     // Run until done or the cycle limit, counting falling edges after the release
-    cycles = 0;
-    while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
-      @(negedge clk);
-      #(LAUNCH_NS);
-      cycles++;
-    end
+    run_to_done();
     #(TCLK_NS / 4);
     $display("result done=%b pass=%b fail=%b cycles=%0d early=%0d", done, pass, fail, cycles, early);
     $finish;

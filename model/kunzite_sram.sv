@@ -1,22 +1,24 @@
 // Kunzite-SRAM real-number model
 `timescale 1ns / 1ps
 
+// Defaults are the typical corner's fit from the model bench (doc/model_fit.json). The bench
+// passes each corner's own fit in place of them.
 module kunzite_sram #(
     // read stack: I = I_SPECIFIC exp((V - VT(T)) / (n UT)) (1 - exp(-V / UT)), VT taken at I_SPECIFIC
     parameter real I_SPECIFIC   = 100.0e-9,  // A
-    parameter real VT_READ      = 0.52,      // V, at T_FIT
-    parameter real N_READ       = 1.45,
+    parameter real VT_READ      = 0.3287,    // V, at T_FIT
+    parameter real N_READ       = 2.829,
     parameter real VT_TEMPCO    = -0.8e-3,   // V/K
     // periphery delays at V_FIT and T_FIT
-    parameter real T_WORDLINE   = 40.0e-9,   // s, rising CLK pin to read word line
-    parameter real T_PATH       = 60.0e-9,   // s, falling CLK pin to Q at half VDDH
-    parameter real T_PRECHARGE  = 30.0e-9,   // s, Q to the last bitline back at 90% of VDD
+    parameter real T_WORDLINE   = 14.15e-9,  // s, rising CLK pin to read word line
+    parameter real T_PATH       = 19.21e-9,  // s, falling CLK pin to Q at half VDDH
+    parameter real T_PRECHARGE  = 27.02e-9,  // s, Q to the last bitline back at 90% of VDD
     // bitline and sense amplifier
-    parameter real C_BITLINE    = 25.0e-15,  // F
+    parameter real C_BITLINE    = 34.87e-15, // F
     parameter real SENSE_OFFSET = 30.9e-3,   // V, 3 sigma
     // write trip point: the highest WBL low level that still flips a cell
-    parameter real V_TRIP       = 0.15,      // V, at V_FIT and T_FIT
-    parameter real TRIP_SLOPE   = 0.2,       // V/V
+    parameter real V_TRIP       = 0.1894,    // V, at V_FIT and T_FIT
+    parameter real TRIP_SLOPE   = 0.4367,    // V/V
     parameter real TRIP_TEMPCO  = 0.0,       // V/K
     parameter real WBL_LOW      = 0.0,       // V, write driver low level
     // fit point
