@@ -32,7 +32,7 @@ check-generated: netlists
 
 # Whole macro at typical: the short access bench
 typical: netlists gds
-	signoff sim $(CONFIG) access --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) access --corner tt --samples 0 -j $(JOBS)
 
 # One bench at one corner: make bench BENCH=column CORNER=ss_cold
 bench: netlists gds

@@ -89,6 +89,15 @@ xlsb2n 0 SELB2 0 0 sg13_lv_nmos w=5.92u l=0.13u
 xlsb2p VDD SELB2 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
 xlsb3n 0 SELB3 0 0 sg13_lv_nmos w=5.92u l=0.13u
 xlsb3p VDD SELB3 VDD VDD sg13_lv_pmos w=8.96u l=0.13u
+* SELB: the supply switch and wake gate of each of the 4 muxes
+xlsw0p VDD SELB0 VDD VDD sg13_lv_pmos w=4.6u l=0.35u
+xlsw0n 0 SELB0 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xlsw1p VDD SELB1 VDD VDD sg13_lv_pmos w=4.6u l=0.35u
+xlsw1n 0 SELB1 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xlsw2p VDD SELB2 VDD VDD sg13_lv_pmos w=4.6u l=0.35u
+xlsw2n 0 SELB2 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xlsw3p VDD SELB3 VDD VDD sg13_lv_pmos w=4.6u l=0.35u
+xlsw3n 0 SELB3 0 0 sg13_lv_nmos w=0.6u l=0.13u
 * AL: three decoder inputs each
 xlal0n 0 AL0 0 0 sg13_lv_nmos w=2.22u l=0.13u
 xlal0p VDD AL0 VDD VDD sg13_lv_pmos w=3.36u l=0.13u

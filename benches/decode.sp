@@ -11,9 +11,9 @@
 vvdd VDD 0 {vdd}
 vvddh VDDH 0 {vddh}
 
-* Cycles of 1 us with rising edges at 0.5 us + k us. Cycle 0 is idle, then cycle k reads
-* (k odd) or writes (k even) address (k-1)/2, so every address is read and then written.
-* Each input is launched at the falling edge before its cycle.
+* Cycles of 1 us with rising edges at 0.5 us + k us. Cycle 0 is idle, then cycle 2r+1 reads and
+* cycle 2r+2 writes row r, word r mod 4, so every row is read and written once and every WCS is
+* written four times. Each input is launched at the falling edge before its cycle.
 vclk sclk 0 pulse(0 {vddh} 0.5u 2n 2n 0.498u 1u)
 xbclk CLK sclk VDDH 0 sg13g2_buf_1
 ven sen 0 pwl(0 0 1u 0 1.002u {vddh})
@@ -24,13 +24,13 @@ va0 sa0 0 pulse(0 {vddh} 3u 2n 2n 1.998u 4u)
 xba0 A0 sa0 VDDH 0 sg13g2_buf_1
 va1 sa1 0 pulse(0 {vddh} 5u 2n 2n 3.998u 8u)
 xba1 A1 sa1 VDDH 0 sg13g2_buf_1
-va2 sa2 0 pulse(0 {vddh} 9u 2n 2n 7.998u 16u)
+va2 sa2 0 pulse(0 {vddh} 3u 2n 2n 1.998u 4u)
 xba2 A2 sa2 VDDH 0 sg13g2_buf_1
-va3 sa3 0 pulse(0 {vddh} 17u 2n 2n 15.998u 32u)
+va3 sa3 0 pulse(0 {vddh} 5u 2n 2n 3.998u 8u)
 xba3 A3 sa3 VDDH 0 sg13g2_buf_1
-va4 sa4 0 pulse(0 {vddh} 33u 2n 2n 31.998u 64u)
+va4 sa4 0 pulse(0 {vddh} 9u 2n 2n 7.998u 16u)
 xba4 A4 sa4 VDDH 0 sg13g2_buf_1
-va5 sa5 0 pulse(0 {vddh} 65u 2n 2n 63.998u 128u)
+va5 sa5 0 pulse(0 {vddh} 17u 2n 2n 15.998u 32u)
 xba5 A5 sa5 VDDH 0 sg13g2_buf_1
 vd0 sd0 0 pulse(0 {vddh} 2u 2n 2n 0.998u 2u)
 xbd0 D0 sd0 VDDH 0 sg13g2_buf_1
@@ -45,7 +45,7 @@ xctl CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE0 DONE1 DONE2 DONE3
 + COL0 COL1 COL2 COL3 AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 SELB0 SELB1 SELB2 SELB3 RDEN WREN SAE SAEW0 SAEW1 SAEW2 SAEW3 PRE_B VDD 0 control
 xdec AL0 AL1 AL2 AL3 AL4 AL5 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 COL0 COL1 COL2 COL3 VDD 0 decoder
 
-* word-line and column-select drivers
+* word-line, column-select and VGND-enable drivers
 xrwl0 RWL0 ROW0 RDEN VDD 0 wordline_driver
 xwwl0 WWL0 ROW0 WREN VDD 0 wordline_driver
 xrwl1 RWL1 ROW1 RDEN VDD 0 wordline_driver
@@ -82,6 +82,10 @@ xwcs0 WCS0 COL0 WREN VDD 0 column_select_driver
 xwcs1 WCS1 COL1 WREN VDD 0 column_select_driver
 xwcs2 WCS2 COL2 WREN VDD 0 column_select_driver
 xwcs3 WCS3 COL3 WREN VDD 0 column_select_driver
+xven0 VEN0 COL0 RDEN VDD 0 wordline_driver
+xven1 VEN1 COL1 RDEN VDD 0 wordline_driver
+xven2 VEN2 COL2 RDEN VDD 0 wordline_driver
+xven3 VEN3 COL3 RDEN VDD 0 wordline_driver
 
 * Load each line with the gates of its 16 cells, lumped: RWL two read-stack devices a cell,
 * WWL two row devices a cell, WCS two column devices in each of 64 cells
@@ -130,15 +134,25 @@ xdone3a done3a SAE VDD 0 sg13g2_buf_1
 xdone3 DONE3 done3a VDD 0 sg13g2_buf_1
 
 * Load each output with the gates it drives: lumped widths of the same device kinds
-* SAE: 16 sense footers, 4 output latches
-xlsae1 0 SAE 0 0 sg13_lv_nmos w=4.8u l=0.18u
+* SAE: 4 output latches
 xlsae2 0 SAE 0 0 sg13_lv_nmos w=2.4u l=0.18u
 xlsae3 VDD SAE VDD VDD sg13_lv_pmos w=2.4u l=0.35u
+* SAEW: 4 sense footers each
+xlsaew0 0 SAEW0 0 0 sg13_lv_nmos w=1.2u l=0.18u
+xlsaew1 0 SAEW1 0 0 sg13_lv_nmos w=1.2u l=0.18u
+xlsaew2 0 SAEW2 0 0 sg13_lv_nmos w=1.2u l=0.18u
+xlsaew3 0 SAEW3 0 0 sg13_lv_nmos w=1.2u l=0.18u
 * PRE_B: 16 precharge blocks of three PMOS
 xlpre VDD PRE_B VDD VDD sg13_lv_pmos w=40u l=0.25u
-* RDEN: 16 VGND legs
-xlrd1 0 RDEN 0 0 sg13_lv_nmos w=4.8u l=0.18u
-xlrd2 VDD RDEN VDD VDD sg13_lv_pmos w=4.8u l=0.25u
+* VEN: 4 VGND legs each
+xlven0n 0 VEN0 0 0 sg13_lv_nmos w=1.6u l=0.25u
+xlven0p VDD VEN0 VDD VDD sg13_lv_pmos w=1.2u l=0.25u
+xlven1n 0 VEN1 0 0 sg13_lv_nmos w=1.6u l=0.25u
+xlven1p VDD VEN1 VDD VDD sg13_lv_pmos w=1.2u l=0.25u
+xlven2n 0 VEN2 0 0 sg13_lv_nmos w=1.6u l=0.25u
+xlven2p VDD VEN2 VDD VDD sg13_lv_pmos w=1.2u l=0.25u
+xlven3n 0 VEN3 0 0 sg13_lv_nmos w=1.6u l=0.25u
+xlven3p VDD VEN3 VDD VDD sg13_lv_pmos w=1.2u l=0.25u
 * WREN: 4 write drivers
 xlwr1 0 WREN 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xlwr2 VDD WREN VDD VDD sg13_lv_pmos w=0.6u l=0.35u
@@ -164,7 +178,10 @@ xldl3p VDD DL3 VDD VDD sg13_lv_pmos w=0.45u l=0.35u
 
 .control
 save v(VDD) v(CLK) v(A5) v(ROW7) v(ROW8) v(RWL0) v(RWL1) v(RWL2) v(RWL3) v(RWL4) v(RWL5) v(RWL6) v(RWL7) v(RWL8) v(RWL9) v(RWL10) v(RWL11) v(RWL12) v(RWL13) v(RWL14) v(RWL15) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15) v(WCS0) v(WCS1) v(WCS2) v(WCS3)
-tran 1n 129.5u 0 50n
+* Take a 10 ns maximum step, as the array and access benches do. With 50 ns the longer bench
+* stopped at ss_cold with 'Timestep too small' during a completion on an earlier control netlist
+* (see the note on the decode bench's stop at ss_cold).
+tran 1n 33.5u 0 10n
 linearize
 meas tran vsupply find v(VDD) at=0.1u
 let half = vsupply/2
@@ -173,8 +190,8 @@ let low = 0.1*vsupply
 meas tran vclock find v(CLK) at=0.7u
 let clockhalf = vclock/2
 
-* Time the change from row 7 to row 8 (address 31 to 32, launched at 65 us), the read of
-* row 8 in cycle 65 and the write of its word 0 in cycle 66, at 90% and 10% of VDD
+* Time the change from row 7 to row 8 (address 31 to 32, launched at 17 us), the read of
+* row 8 in cycle 17 and the write of its word 0 in cycle 18, at 90% and 10% of VDD
 let addr_row_ns = 1e6
 let addr_row_fall_ns = 1e6
 let clk_rwl_ns = 1e6
@@ -183,14 +200,14 @@ let clk_wcs_ns = 1e6
 let rwl_fall_ns = 1e6
 let wwl_fall_ns = 1e6
 let wcs_fall_ns = 1e6
-meas tran addr_row trig v(A5) val=$&clockhalf rise=1 td=64.9u targ v(ROW8) val=$&full rise=1 td=64.9u
-meas tran addr_row_fall trig v(A5) val=$&clockhalf rise=1 td=64.9u targ v(ROW7) val=$&low fall=1 td=64.9u
-meas tran clk_rwl trig v(CLK) val=$&clockhalf rise=1 td=65.4u targ v(RWL8) val=$&full rise=1 td=65.4u
-meas tran clk_wwl trig v(CLK) val=$&clockhalf rise=1 td=66.4u targ v(WWL8) val=$&full rise=1 td=66.4u
-meas tran clk_wcs trig v(CLK) val=$&clockhalf rise=1 td=66.4u targ v(WCS0) val=$&full rise=1 td=66.4u
-meas tran rwl_fall trig v(CLK) val=$&clockhalf fall=1 td=65.9u targ v(RWL8) val=$&low fall=1 td=65.9u
-meas tran wwl_fall trig v(CLK) val=$&clockhalf fall=1 td=66.9u targ v(WWL8) val=$&low fall=1 td=66.9u
-meas tran wcs_fall trig v(CLK) val=$&clockhalf fall=1 td=66.9u targ v(WCS0) val=$&low fall=1 td=66.9u
+meas tran addr_row trig v(A5) val=$&clockhalf rise=1 td=16.9u targ v(ROW8) val=$&full rise=1 td=16.9u
+meas tran addr_row_fall trig v(A5) val=$&clockhalf rise=1 td=16.9u targ v(ROW7) val=$&low fall=1 td=16.9u
+meas tran clk_rwl trig v(CLK) val=$&clockhalf rise=1 td=17.4u targ v(RWL8) val=$&full rise=1 td=17.4u
+meas tran clk_wwl trig v(CLK) val=$&clockhalf rise=1 td=18.4u targ v(WWL8) val=$&full rise=1 td=18.4u
+meas tran clk_wcs trig v(CLK) val=$&clockhalf rise=1 td=18.4u targ v(WCS0) val=$&full rise=1 td=18.4u
+meas tran rwl_fall trig v(CLK) val=$&clockhalf fall=1 td=17.9u targ v(RWL8) val=$&low fall=1 td=17.9u
+meas tran wwl_fall trig v(CLK) val=$&clockhalf fall=1 td=18.9u targ v(WWL8) val=$&low fall=1 td=18.9u
+meas tran wcs_fall trig v(CLK) val=$&clockhalf fall=1 td=18.9u targ v(WCS0) val=$&low fall=1 td=18.9u
 let addr_row_ns = addr_row*1e9
 let addr_row_fall_ns = addr_row_fall*1e9
 let clk_rwl_ns = clk_rwl*1e9
@@ -209,7 +226,7 @@ let k = 0
 let row = 0
 let word = 0
 let write = 0
-while k < 129
+while k < 33
   let high_first = (k + 0.5)*1000
   let high_last = high_first + 600
   let low_first = high_last + 1
@@ -237,10 +254,10 @@ while k < 129
   if k > 0
     let write = 1 - write
     if write = 0
+      let row = row + 1
       let word = word + 1
       if word = 4
         let word = 0
-        let row = row + 1
       end
     end
   end

@@ -27,6 +27,8 @@ def read_waves(path):
     if len(lines) < 3:
         raise ReadoutError(f"{path} holds no waveform")
     names = [re.sub(r"^xdut\.", "", re.sub(r"^v\((.*)\)$", r"\1", name.lower())) for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise ReadoutError(f"{path} names a trace twice")
     columns = {name: [] for name in names}
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -127,31 +129,79 @@ def clock_edge(times, clock, level, start, stop, sense):
     return edges[0]
 
 
+def settled_after(times, values, target, band, start, stop):
+    """End of the last stretch in [start, stop] with values more than band from target; start if there is none.
+    A signal still outside the band at stop settles at stop at the earliest."""
+    outside = stretches(times, [(values, target + band, True)], start, stop)
+    outside += stretches(times, [(values, target - band, False)], start, stop)
+    return max([start] + [end for _, end in outside])
+
+
+def sense_pulse(times, sense, vdd, start, stop):
+    """(rise, fall) of the first SAE pulse that rises in [start, stop]; fall is None when SAE is still high at stop."""
+    found = crossings(times, sense, vdd / 2, start, stop)
+    rises = [moment for moment, kind in found if kind == "rise"]
+    if not rises:
+        return None, None
+    falls = [moment for moment, kind in found if kind == "fall" and moment > rises[0]]
+    return rises[0], (falls[0] if falls else None)
+
+
 def select_margin(expected, waves, tclk, vdd, vddh):
-    """Smallest time, in s, from the mux outputs of every group matching the selected column to the rise of SAE."""
+    """Smallest time, in s, from the last SELB line settling within 10% of VDD of the read's one-hot state
+    (the selected word low, the others high) to the rise of SAE. The lines must stay settled until SAE falls."""
+    times, clock, sense = waves["time"], trace(waves, "clk"), trace(waves, "sae")
+    lines = [trace(waves, f"selb{word}") for word in range(WORDS)]
+    worst = None
+    for read in expected["reads"]:
+        rise = clock_edge(times, clock, vddh / 2, read["cycle"] * tclk, (read["cycle"] + 1) * tclk, "rise")
+        stop = min(read["sample_tclk"] * tclk, times[-1])
+        fire, fall = sense_pulse(times, sense, vdd, rise, stop)
+
+        # A read whose SAE never rises counts its whole window as late.
+        if fire is None:
+            margin = rise - stop
+        else:
+            end = fall if fall is not None else stop
+            word = read["address"] % WORDS
+            settled = max(settled_after(times, line, 0.0 if index == word else vdd, 0.1 * vdd, rise, end)
+                          for index, line in enumerate(lines))
+            margin = fire - settled
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise ReadoutError("the expected data holds no read")
+    return worst
+
+
+def sae_margin(expected, waves, tclk, vdd, vddh):
+    """Smallest time, in s, from each output latch settling within 10% of VDD of the bit read, after its data
+    rail (MXB for a 1, MX for a 0) has fallen through half VDD, to the fall of SAE; every group, every read."""
     times, clock, sense = waves["time"], trace(waves, "clk"), trace(waves, "sae")
     worst = None
     for read in expected["reads"]:
         rise = clock_edge(times, clock, vddh / 2, read["cycle"] * tclk, (read["cycle"] + 1) * tclk, "rise")
         stop = min(read["sample_tclk"] * tclk, times[-1])
-        fires = [moment for moment, kind in crossings(times, sense, vdd / 2, rise, stop) if kind == "rise"]
-        # A read whose SAE never rises counts as a mismatch through its whole window.
-        if not fires:
-            margin = rise - stop
-        else:
-            fire, last_end, late = fires[0], rise, 0.0
-            word = read["address"] % WORDS
-            for group in range(BITS):
-                for output, rail in ((f"mx{group}", f"rbl{BITS * group + word}"), (f"mxb{group}", f"rblb{BITS * group + word}")):
-                    # Only a falling rail carries data, so a mux output below half VDD over a high rail is wrong.
-                    wrong = stretches(times, [(trace(waves, output), vdd / 2, False), (trace(waves, rail), vdd / 2, True)], rise, stop)
-                    for begin, end in wrong:
-                        if begin <= fire < end:
-                            late = max(late, end - fire)
-                        elif end <= fire:
-                            last_end = max(last_end, end)
-            margin = -late if late > 0 else fire - last_end
-        worst = margin if worst is None else min(worst, margin)
+        fire, fall = sense_pulse(times, sense, vdd, rise, stop)
+        for group in range(BITS):
+            bit = (read["data"] >> group) & 1
+            rail = trace(waves, f"mxb{group}" if bit else f"mx{group}")
+            latch = trace(waves, f"ql{group}")
+            drops = [moment for moment, kind in crossings(times, rail, vdd / 2, rise, stop) if kind == "fall"]
+
+            # Without an SAE pulse or a falling rail the latch never takes the data, so the window counts as late.
+            if fire is None or fall is None or not drops:
+                margin = rise - stop
+                worst = margin if worst is None else min(worst, margin)
+                continue
+
+            # A latch still moving when SAE falls counts until it first reaches its level. Later disturbances,
+            # such as the next read's rails, are not part of this race.
+            settled = settled_after(times, latch, bit * vdd, 0.1 * vdd, drops[0], fall)
+            if settled >= fall:
+                inside = stretches(times, [(latch, (bit - 0.1) * vdd, True), (latch, (bit + 0.1) * vdd, False)], fall, stop)
+                settled = inside[0][0] if inside else stop
+            margin = fall - settled
+            worst = margin if worst is None else min(worst, margin)
     if worst is None:
         raise ReadoutError("the expected data holds no read")
     return worst
@@ -254,8 +304,31 @@ def array_figures(folder):
     measures = read_measures(folder / "run.log")
     waves = read_waves(folder / "array_waves.txt")
     tclk, vdd, vddh = need(measures, "tclk_s"), need(measures, "vdd_v"), need(measures, "vddh_v")
-    return {"errors": read_errors(expected, waves, tclk, vddh), "disturbed": disturbed_cells(expected, measures, vdd),
-            "stray_peak_mv": round(1000 * stray_peak(expected, waves, tclk), 2)}
+    figures = {"errors": read_errors(expected, waves, tclk, vddh), "disturbed": disturbed_cells(expected, measures, vdd),
+               "stray_peak_mv": round(1000 * stray_peak(expected, waves, tclk), 2)}
+    figures.update(timing_figures(expected, waves, tclk, vdd, vddh))
+    return figures
+
+
+def sense_pulses(expected, waves, tclk, vdd, vddh):
+    """Rises of SAE from each read's falling edge to the next falling edge, one count a read."""
+    times, clock, sense = waves["time"], trace(waves, "clk"), trace(waves, "sae")
+    counts = []
+    for read, start, stop in read_windows(expected, tclk):
+        edge = clock_edge(times, clock, vddh / 2, start - 0.1 * tclk, stop, "fall")
+        counts.append(len([moment for moment, kind in crossings(times, sense, vdd / 2, edge - 0.05 * tclk, stop) if kind == "rise"]))
+    if not counts:
+        raise ReadoutError("the expected data holds no read")
+    return counts
+
+
+def timing_figures(expected, waves, tclk, vdd, vddh):
+    """SAE pulses, and the select, SAE and bitline recovery margins of every read, in ns."""
+    pulses = sense_pulses(expected, waves, tclk, vdd, vddh)
+    return {"sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses),
+            "select_margin_ns": round(select_margin(expected, waves, tclk, vdd, vddh) * 1e9, 3),
+            "sae_margin_ns": round(sae_margin(expected, waves, tclk, vdd, vddh) * 1e9, 3),
+            "recovery_ns": round(recovery(expected, waves, tclk, vdd, vddh) * 1e9, 3)}
 
 
 def read_windows(expected, tclk):
@@ -264,13 +337,13 @@ def read_windows(expected, tclk):
 
 
 def access_figures(folder):
-    """Access time, errors, the SAE pulse, the select margin and the bitline recovery of every read."""
+    """Access time and errors, with the timing figures of every read."""
     expected = load_expected("access")
     measures = read_measures(folder / "run.log")
     waves = read_waves(folder / "access_waves.txt")
     tclk, vdd, vddh = need(measures, "tclk_s"), need(measures, "vdd_v"), need(measures, "vddh_v")
     times = waves["time"]
-    slowest, pulses, margins = 0.0, [], []
+    slowest = 0.0
     for read, start, stop in read_windows(expected, tclk):
         edges = [moment for moment, sense in crossings(times, waves["clk"], vddh / 2, start - 0.1 * tclk, stop) if sense == "fall"]
         if not edges:
@@ -284,24 +357,10 @@ def access_figures(folder):
             moves = [moment for moment, _ in crossings(times, waves[f"q{bit}"], vddh / 2, edge, stop)]
             # A bit that never gets there counts as the whole window, a lower bound of its access time.
             slowest = max(slowest, (moves[0] if moves else stop) - edge)
-        sense = crossings(times, waves["sae"], vdd / 2, edge - 0.05 * tclk, stop)
-        rises = [moment for moment, kind in sense if kind == "rise"]
-        falls = [moment for moment, kind in sense if kind == "fall"]
-        pulses.append(len(rises))
-        if rises and falls and falls[0] > rises[0]:
-            latch = [moment for moment, _ in crossings(times, waves["ql0"], vdd / 2, rises[0], stop)]
-            data = [moment for moment, _ in crossings(times, waves["mx0"], vdd / 2, rises[0] - 0.05 * tclk, stop)]
-            if latch and data:
-                margins.append((falls[0] - rises[0]) - (latch[0] - data[0]))
     if slowest == 0.0:
         raise ReadoutError("no read changed Q, so no access time was seen")
-    figures = {"access_ns": round(slowest * 1e9, 3),
-               "errors": read_errors(expected, waves, tclk, vddh),
-               "sae_pulses_min": min(pulses), "sae_pulses_max": max(pulses),
-               "select_margin_ns": round(select_margin(expected, waves, tclk, vdd, vddh) * 1e9, 3),
-               "recovery_ns": round(recovery(expected, waves, tclk, vdd, vddh) * 1e9, 3)}
-    if margins:
-        figures["sae_margin_ns"] = round(min(margins) * 1e9, 3)
+    figures = {"access_ns": round(slowest * 1e9, 3), "errors": read_errors(expected, waves, tclk, vddh)}
+    figures.update(timing_figures(expected, waves, tclk, vdd, vddh))
     return figures
 
 

@@ -67,8 +67,9 @@ def clock(count):
     return " ".join(points)
 
 
-def sources(sequence, stopped_after=None, oe=1):
-    """Sources and VDDH buffers for every input pin. The buffers give the pins real edges."""
+def sources(sequence, stopped_after=None, oe=1, launch=LAUNCH):
+    """Sources and VDDH buffers for every input pin. The buffers give the pins real edges.
+    The pins of cycle k change at k tclk + launch, launch after the falling edge that ends cycle k - 1."""
     lines = ["* pin drivers: ideal sources feed sg13g2 buffers on a VDDH supply of their own",
              "vvdrive vdrive 0 {vddh}"]
     count = len(sequence.cycles) if stopped_after is None else stopped_after
@@ -83,7 +84,7 @@ def sources(sequence, stopped_after=None, oe=1):
             for index in range(1, len(levels)):
                 if levels[index] != levels[index - 1]:
                     old, new = ("{vddh}" if levels[index - 1] else "0"), ("{vddh}" if levels[index] else "0")
-                    points += [f"{{{index}*tclk+{LAUNCH}}} {old}", f"{{{index}*tclk+{LAUNCH}+{EDGE}}} {new}"]
+                    points += [f"{{{index}*tclk+{launch}}} {old}", f"{{{index}*tclk+{launch}+{EDGE}}} {new}"]
             text = " ".join(points)
         lines.append(f"vsrc_{pin.lower()} src_{pin.lower()} 0 pwl({text})")
         lines.append(f"xdrv_{pin.lower()} {pin.lower()} src_{pin.lower()} vdrive 0 sg13g2_buf_1")
@@ -104,14 +105,15 @@ def initial_states(contents, instances=("xdut",)):
 
 
 def array_sequence():
-    """Checkerboard over its inverse on rows 0, 6, 9 and 15, one-hot words on row 3, and a write, write, read on row 10."""
-    rows = [0, 6, 9, 15]
+    """Checkerboard over its inverse on rows 6 and 9, one-hot words on row 3, and a write, write, read on row 10.
+    Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
+    rows = [6, 9]
     contents = {row * WORDS + word: checkerboard(row, word, inverse=True) for row in range(ROWS) for word in range(WORDS)}
     sequence = Sequence(contents)
     start = dict(sequence.contents)
     sequence.idle()
 
-    # write the checkerboard, which flips every cell of the four rows, and read it back
+    # write the checkerboard, which flips every cell of both rows, and read it back
     for row in rows:
         for word in range(WORDS):
             sequence.write(row * WORDS + word, checkerboard(row, word))
@@ -135,7 +137,11 @@ def array_sequence():
 
 
 def access_sequence():
-    """Reads that flip every Q bit where the data allows, in the first and last rows."""
+    """Reads that flip every Q bit where the data allows, in the first and last rows.
+
+    Each write comes between cycles whose addresses differ from its own in one bit, so that a late
+    address or a short hold can write only that pair of words, and both words are read back afterwards
+    with data that such a write would change."""
     contents = {address: checkerboard(address // WORDS, address % WORDS) for address in range(ROWS * WORDS)}
     contents[0] = 0b1111
     contents[15 * WORDS + 3] = 0b0000
@@ -143,8 +149,10 @@ def access_sequence():
     sequence = Sequence(contents)
     sequence.idle()
     sequence.write(1, 0b0101)
+    sequence.read(0)
+    sequence.read(15 * WORDS + 3)
     sequence.write(15 * WORDS + 2, 0b1010)
-    for address in (0, 15 * WORDS + 3, 1, 15 * WORDS + 2, 0):
+    for address in (15 * WORDS + 3, 1, 15 * WORDS + 2, 0):
         sequence.read(address)
     sequence.idle()
     return sequence, start
@@ -169,7 +177,8 @@ LATCH_NODES = (["xctl.enlb", "xctl.welb"] + [f"xctl.alb{bit}" for bit in range(6
 
 
 def leakage_sequence(seed):
-    """Random cells and latch states, one idle cycle, then the clock stops low with EN and OE low."""
+    """Random cells and latch states, one idle cycle, then the clock stops low with EN and OE low. The leakage
+    bench's second macro starts from the same states and stops with the clock high."""
     generator = random.Random(seed)
     contents = {address: generator.randrange(16) for address in range(ROWS * WORDS)}
     latches = {node: generator.randrange(2) for node in LATCH_NODES}
@@ -188,6 +197,23 @@ def latch_states(latches, instances):
     return lines
 
 
+def leakage_clock_high_sources(count):
+    """Pin drivers of the second macro of the leakage bench, on nets named <pin>_high. After the same idle
+    cycles as the first, WE, A and D rise after the last falling edge and the clock stops high at the next
+    rising edge, while EN and OE stay low."""
+    lines = ["* pin drivers of the macro stopped with the clock high"]
+    for pin in INPUTS:
+        if pin == "CLK":
+            text = clock(count) + f" {{{count}*tclk+0.5*tclk}} 0 {{{count}*tclk+0.5*tclk+{EDGE}}} {{vddh}}"
+        elif pin in ("EN", "OE"):
+            text = "0 0"
+        else:
+            text = f"0 0 {{{count}*tclk+{LAUNCH}}} 0 {{{count}*tclk+{LAUNCH}+{EDGE}}} {{vddh}}"
+        lines.append(f"vsrc_{pin.lower()}_high src_{pin.lower()}_high 0 pwl({text})")
+        lines.append(f"xdrv_{pin.lower()}_high {pin.lower()}_high src_{pin.lower()}_high vdrive 0 sg13g2_buf_1")
+    return lines
+
+
 def idle_hold_latch(instances):
     """The read-flag hold latch in its idle state. It holds through the low phase in which every run
     starts, so from 0 V on both sides it would take over 100 ns to resolve, and a step longer than
@@ -199,11 +225,11 @@ def idle_hold_latch(instances):
     return lines
 
 
-def write_bench(name, sequence, start, extra=(), stopped_after=None, oe=1, instances=("xdut",), hold_idle=True):
+def write_bench(name, sequence, start, extra=(), stopped_after=None, oe=1, instances=("xdut",), hold_idle=True, launch=LAUNCH):
     folder = ROOT / "tests" / "cases"
     lines = [f"* {name} bench stimulus", "* Generated by benches/stimulus.py; edit the generator, not this file.",
              f".param stop_time={{{len(sequence.cycles)}*tclk+0.5*tclk}}"]
-    lines += sources(sequence, stopped_after, oe) + initial_states(start, instances) + list(extra)
+    lines += sources(sequence, stopped_after, oe, launch) + initial_states(start, instances) + list(extra)
     if hold_idle:
         lines += idle_hold_latch(instances)
     (folder / f"{name}_stimulus.sp").write_text("\n".join(lines) + "\n")
@@ -230,12 +256,12 @@ def main():
     args = parser.parse_args()
     sequence, start = array_sequence()
     write_bench("array", sequence, start, storage_measures(sequence))
-    write_bench("access", *access_sequence())
+    write_bench("access", *access_sequence(), launch="launch")
     write_bench("energy", *energy_sequence(), instances=("xsplit",))
     sequence, start, latches = leakage_sequence(args.seed)
     latches["seed"] = args.seed
-    write_bench("leakage", sequence, start, latch_states(latches, ("xsplit",)), stopped_after=2, oe=0,
-                instances=("xsplit",), hold_idle=False)
+    write_bench("leakage", sequence, start, leakage_clock_high_sources(2) + latch_states(latches, ("xsplit", "xhigh")),
+                stopped_after=2, oe=0, instances=("xsplit", "xhigh"), hold_idle=False)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@
 * Every 1.2 V pin meets only the gates of one inverter on VDD. With the pin high the PMOS sees
 * its gate 0.65 V above its source and is deeply off, so the stage draws no static current.
 xinclk clkb CLK VDD VSS control_inv nwidth=0.3u nlength=0.13u pwidth=4u plength=0.35u $ PMOS on in standby, 1.5 uA at ss_cold lifts clkb and its 30 fF at the falling edge
-xinen enb EN VDD VSS control_inv $ minimum size, settles within the 500 ns low phase
-xinwe web WE VDD VSS control_inv $ minimum size
+xinen enb EN VDD VSS control_inv pwidth=0.5u $ as xina0, so that EN meets the setup of the address pins
+xinwe web WE VDD VSS control_inv pwidth=0.5u $ as xinen, drives welb and its 15 fF of nand gates through the latch
 xina0 ab0 A0 VDD VSS control_inv pwidth=0.5u $ PMOS is off only with the pin at VDDH, so it never leaks
 xina1 ab1 A1 VDD VSS control_inv pwidth=0.5u $ as xina0
 xina2 ab2 A2 VDD VSS control_inv pwidth=0.5u $ as xina0
@@ -24,15 +24,18 @@ xclki clki clkb VDD VSS control_inv nwidth=1u nlength=0.25u pwidth=3u plength=0.
 * Open the input latches only while CLK, RDEN and WREN are all low. Taking RDEN and WREN from
 * their buffered nets holds the latches shut until every phase signal has fallen.
 * Every device that opens the latches is on in standby, so it is sized for speed at no leakage cost.
-xopen open clki RDEN WREN VDD VSS control_nor3 pwidth=1u $ PMOS stack of three, about 0.15 uA at ss_cold
-xlgb lgb open VDD VSS control_inv nwidth=0.6u nlength=0.25u pwidth=0.3u $ NMOS 1.4 uA at ss_cold into 12 latch gates
-xlg lg lgb VDD VSS control_inv nwidth=0.3u pwidth=1.5u $ PMOS 0.55 uA at ss_cold into 12 latch gates
+* The devices that close them are off in standby and take L = 0.25 um, whose current at ss_cold
+* is several times that of L = 0.13 um for under three times the leakage, so that the latches close
+* well inside the 200 ns hold of the pins.
+xopen open clki RDEN WREN VDD VSS control_nor3 nlength=0.25u pwidth=1u $ PMOS stack of three, about 0.15 uA at ss_cold; NMOS at L=0.25 close the latches, 0.35 uA at ss_cold, 0.4 nA off at ff
+xlgb lgb open VDD VSS control_inv nwidth=0.6u nlength=0.25u pwidth=1u $ NMOS 1.4 uA at ss_cold into 12 latch gates, PMOS 0.37 uA to close them, 0.23 nA off at ff
+xlg lg lgb VDD VSS control_inv nwidth=0.3u nlength=0.25u pwidth=1.5u $ PMOS 0.55 uA at ss_cold into 12 latch gates, NMOS 0.7 uA to close them, 0.8 nA off at ff
 
 * Input latches, storing the pin level inverted on the first node. The pass devices are on in
 * standby and see no voltage there, so the address and data latches widen them at no leakage
 * cost. A minimum NMOS pass device is too slow at ss_cold once mismatch shifts its threshold.
-xlen enlb enl enb lg lgb VDD VSS control_latch
-xlwe welb wel web lg lgb VDD VSS control_latch
+xlen enlb enl enb lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u outn=0.4u outnl=0.25u outp=1u $ enl drives about 30 fF of enable gates, 0.5 uA at ss_cold, 1 nA off at ff
+xlwe welb wel web lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u outn=0.4u outnl=0.25u outp=1u $ as xlen
 xla0 alb0 na0 ab0 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
 xla1 alb1 na1 ab1 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
 xla2 alb2 na2 ab2 lg lgb VDD VSS control_latch passn=0.3u passnl=0.25u passp=0.5u
@@ -218,11 +221,11 @@ XMP3 Y C mid2 VDD sg13_lv_pmos w={pwidth} l={plength}
 
 * Static latch, transparent while G is high: a transmission gate into the storage node and a
 * clocked inverter closing the loop, so no device fights another at any corner.
-.subckt control_latch STORE STOREB DIN G GB VDD VSS passn=0.15u passnl=0.13u passp=0.15u
+.subckt control_latch STORE STOREB DIN G GB VDD VSS passn=0.15u passnl=0.13u passp=0.15u outn=0.15u outnl=0.13u outp=0.15u
 XMN1 DIN G STORE VSS sg13_lv_nmos w={passn} l={passnl} $ minimum size unless the instance widens it
 XMP1 DIN GB STORE VDD sg13_lv_pmos w={passp} l=0.35u $ as XMN1
-XMN2 STOREB STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
-XMP2 STOREB STORE VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum size
+XMN2 STOREB STORE VSS VSS sg13_lv_nmos w={outn} l={outnl} $ as XMN1
+XMP2 STOREB STORE VDD VDD sg13_lv_pmos w={outp} l=0.35u $ as XMN1
 XMN3 STORE GB hold VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
 XMN4 hold STOREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum size
 XMP3 STORE G holdp VDD sg13_lv_pmos w=0.15u l=0.35u $ minimum size

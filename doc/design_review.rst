@@ -150,7 +150,7 @@ The landed netlists, benches and pending list were read, and the access bench wa
      - pattern bench at every corner in the column's own configuration; column bench
      - CI run at commit 94ee6f7: the pattern bench reads no wrong bit and disturbs no cell at all five corners on the extracted column (SIGNOFF PASS of the column's configuration); the column bench gives a swing of 98.7 to 99.9 % of VDD at the five corners
 
-A review of the second landing read the landed netlists, benches, readout and pending list, and ran the leakage bench with the clock stopped high and with five fixed mismatch seeds, the level shifter with VDD at 0 V, and whole-macro access runs with 200 ns of setup and of hold, all outside CI. Its findings M1 to M6 are not repaired yet. Each stands in the pending list until its test runs in CI.
+A review of the second landing read the landed netlists, benches, readout and pending list, and ran the leakage bench with the clock stopped high and with five fixed mismatch seeds, the level shifter with VDD at 0 V, and whole-macro access runs with 200 ns of setup and of hold, all outside CI. Findings M1 to M6 were then repaired, each with a row of the project's own. The results below come from ``signoff sim`` runs in the working tree on 2026-12-23, before the commit that lands them, and the CI run of that commit is recorded in the README's results table and the CI run-time record.
 
 .. list-table::
    :header-rows: 1
@@ -165,36 +165,36 @@ A review of the second landing read the landed netlists, benches, readout and pe
    * - M1
      - Standby at ff_hot with the clock stopped high and the address, data and WE pins high was 278.1 nA, and five fixed mismatch seeds with the clock stopped low gave 277.3 to 283.7 nA, so the worst die sits near 298 nA against 300 nA.
      - high
-     - Cut standby leakage to 240 nA or less mismatch-free in both clock states, keeping hold SNM and write margin 20% over their limits.
-     - leakage bench at ff_hot in both clock states and with five fixed mismatch seeds
-     - open (pending list); CI run at commit 5ccdc5c: 263.6 nA with the clock stopped low, mismatch-free
+     - The column mux's nor2 pairs take their supply through a header gated by their own select and its nor4 pair its ground through a footer on while any select is low. The write bitlines are held high only while WREN is high and float near ground in standby, so the write stacks of the cells storing 0 see almost no voltage.
+     - leakage bench at ff_hot with one macro stopped with the clock low and one with it high, mismatch-free and over five fixed mismatch seeds (rows standby_leakage, standby_clock_high, standby_mismatch, standby_aim)
+     - 208.7 nA with the clock stopped low and 220.3 nA with it high, mismatch-free (column muxes 7.5 nA from 33.3 nA, write drivers and array 113 nA from 146 nA); the worse state over five seeds 226.2 to 236.6 nA before the input-latch change of M4, which added 3.6 nA with the clock low. Hold SNM 121.5 mV and write margin 55.6 mV, the cell's own, over 20% above their limits
    * - M2
      - With VDD at 0 V, VDDH up and OE high, node y of each shifter floats to 0.8 to 0.9 V and draws 0.1 uA at tt and 1.6 uA at ff_hot from VDDH.
      - medium
      - OE is the isolation control. It must be low whenever VDD is not good, which the datasheet states, and the self-test controller holds OE low in reset.
-     - startup bench with a VDD-off window, VDDH current with OE low (at most 10 nA) and high
-     - open (pending list) for the bench window; the self-test controller holds OE low in reset (self-test reset test)
+     - startup bench with four shifters at VDD 0 V and VDDH up, with OE low (row shifter_vdd_off, at most 10 nA at ff_hot) and with OE high (recorded)
+     - 2.42 nA with OE low at ff_hot (0.049 nA at tt), Q at most 1 uV; 6.21 uA with OE high at ff_hot (0.457 uA at tt), Q at most 5.8 mV. settle_ns at ss_cold 37.96 ns as before
    * - M3
      - ``sae_margin_ns`` finds the mux output's return after precharge and ``select_margin_ns`` looks for a case that the per-word VGND enables make impossible, so neither row can fail.
      - high
-     - Measure SAE fall minus the output latch settling after its data rail falls, and SAE rise minus the last SELB line settling, each with readout tests.
-     - access bench at every corner; tests of the readout
-     - open (pending list)
+     - ``sae_margin_ns`` is now SAE fall minus the instant each output latch settles within 10% of VDD of the bit read after its data rail (MXB for a 1, MX for a 0) has fallen, worst group and read. ``select_margin_ns`` is SAE rise minus the instant the last SELB line settles within 10% of VDD of the read's one-hot state, the lines held so until SAE falls. A record that names a trace twice now fails.
+     - array bench at every corner, which now carries the timing rows; access bench with the same figures; readout tests with known answers, worst values in both orders and missing traces
+     - ss_cold: SAE margin 68.1 ns and select margin 459.4 ns (array); ff_hot: SAE margin 4.3 ns and select margin 498.2 ns (array). With the old readout the access bench had printed 379 ns for the SAE margin at ss_cold
    * - M4
      - With 200 ns of setup at ss_cold, the access sequence read address 0 as 0000 against 1111 in both reads (8 wrong bits), while every timing row of the access bench read as met.
      - high
-     - Either the address path settles inside a stated setup with margin, or the datasheet states the setup that runs. Until a setup row runs, the README and the datasheet state only the launch that the benches run (10 ns after the falling edge).
-     - access sequence with the stated setup at ss_cold and hold at ff_hot, zero wrong bits
-     - open (pending list); the documents state only the timing that the benches run
+     - The late line was WE, not the address: its minimum pin inverter and latch took about 400 ns to turn a write into a read, so the read after a write wrote 0000 into word 0. EN and WE now take the address latches' sizes and a wider latch output. Rows rise 213 to 246 ns after their pin and fall after 89 ns, so a late rising row only delays its word line. The same sequence with 200 ns of hold failed at ss_cold (word 63 took the data written to word 62), because the input latches closed 270 ns after the rising edge. The devices that close them now take L = 0.25 um, and the latches close 56 ns after the edge.
+     - access sequence with every write between cycles one address bit away, and every word a late address could write read back: pins launched 200 ns before the rising edge at ss_cold (row pin_setup) and changed 200 ns after it at ss_cold and ff_hot (row pin_hold)
+     - 0 wrong bits in both, access 141.6 ns at ss_cold with 200 ns of setup. With 200 ns of setup RWL0 rose about 25 ns later than with the 10 ns launch
    * - M5
      - The weakest of 512 read stacks at ss_cold sits near 3.3 sigma slow, about a quarter of the nominal current, with the macro's own window from RWL to SAE near 420 ns, which no bench runs.
      - medium
-     - Column bench case at ss_cold with the selected cell's read devices shifted 3.3 sigma slow and the macro's own RWL and SAE edges.
-     - column bench at ss_cold with the shifted stack
-     - open (pending list)
+     - High-sigma bench on the extracted column: both read devices of the selected cell 48.0 mV slow (3.3 sigma of the kit's threshold mismatch for 0.4 by 0.18 um, stack current times 0.265) and 31.8 mV of sense offset against the read (the offset bench's mean plus three sigma), with the macro's RWL edge at 200 ns of setup and its SAE edge at ss_cold.
+     - high_sigma bench at ss_cold (row high_sigma_read)
+     - 0 wrong reads; swing at SAE 157.8 mV (448.2 mV with the nominal stack), the falling rail at 10% of VDD 184 ns after SAE
    * - M6
      - The decode bench stops at ss_cold at its own clock buffer, so ten rows' line timing at the slow corner is not run.
      - medium
-     - Find the node and mend the bench, and shorten it to each row once for a read and once for a write.
-     - decode bench at tt, ss_cold and ff_hot
-     - open (pending list)
+     - The stop needed the control netlist of commit 9f05bb7 together with the bench's 50 ns maximum step, during a read's completion. The bench now takes a 10 ns step and the loads of the per-word read enables, and has 33 cycles, each row read once and written once.
+     - decode bench at tt, ss_cold and ff_hot (row decode_every_address)
+     - 0 wrong lines at all three corners; address to row 324.1 ns at ss_cold

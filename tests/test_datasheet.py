@@ -12,13 +12,13 @@ import currents  # noqa: E402
 import datasheet  # noqa: E402
 import plot_butterfly  # noqa: E402
 
-LEAKAGE_NAMES = ["standby_na", "vddh_standby_na"] + [f"leak_{block}_na" for block in currents.BLOCKS]
+LEAKAGE_NAMES = ["standby_na", "standby_clock_high_na", "vddh_standby_na"] + [f"leak_{block}_na" for block in currents.BLOCKS]
 
 
-def leakage_log(standby=8.25, vddh=0.084):
+def leakage_log(standby=8.25, vddh=0.084, clock_high=9.75):
     """Measure lines as ngspice prints them in a leakage run."""
     figures = {name: 0.5 for name in LEAKAGE_NAMES}
-    figures.update(standby_na=standby, vddh_standby_na=vddh)
+    figures.update(standby_na=standby, standby_clock_high_na=clock_high, vddh_standby_na=vddh)
     lines = ["Circuit: kunzite-sram standby leakage bench", "leak_control_a      =  -6.86500e-10 from=  3.00000e-06 to=  4.00000e-06"]
     return "\n".join(lines + [f"{name:<20}=  {value:.5e}" for name, value in figures.items()]) + "\n"
 
@@ -88,7 +88,8 @@ def test_render_names_a_failed_run_in_its_cells():
     row = next(line for line in text.splitlines() if line.startswith("| tt |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     assert cells[3] == "8.25"
-    assert cells[5:] == ["energy run failed (exit 1)"] * 4
+    assert cells[4] == "9.75"
+    assert cells[6:] == ["energy run failed (exit 1)"] * 4
     assert "| 0 |" not in text and "|  |" not in text
 
 

@@ -37,10 +37,13 @@ def step_wave(times, edges, start_level, high):
 
 
 def quiet_rails(times):
-    """Every bitline and mux output held at VDD."""
+    """Every bitline, mux output and SELB line held at VDD, every output latch at 0 V."""
     names = [f"{side}{column}" for side in ("rbl", "rblb") for column in range(16)]
     names += [f"{side}{group}" for side in ("mx", "mxb") for group in range(4)]
-    return {name: [VDD] * len(times) for name in names}
+    names += [f"selb{word}" for word in range(4)]
+    waves = {name: [VDD] * len(times) for name in names}
+    waves.update({f"ql{group}": [0.0] * len(times) for group in range(4)})
+    return waves
 
 
 def read_record(edges, end=4.7e-6):
@@ -53,9 +56,13 @@ def read_record(edges, end=4.7e-6):
     return waves
 
 
-def two_reads(first_address=6, second_address=6):
-    return {"cycles": 5, "reads": [{"cycle": 1, "address": first_address, "data": 0, "sample_tclk": 3},
-                                   {"cycle": 3, "address": second_address, "data": 0, "sample_tclk": 5}]}
+def two_reads(first_address=6, second_address=6, first_data=0, second_data=0):
+    return {"cycles": 5, "reads": [{"cycle": 1, "address": first_address, "data": first_data, "sample_tclk": 3},
+                                   {"cycle": 3, "address": second_address, "data": second_data, "sample_tclk": 5}]}
+
+
+# SAE pulses of the two reads, rising 50 ns after each falling edge and 150 ns wide
+SENSE = (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6])
 
 
 def test_crossing_time_and_direction():
@@ -128,8 +135,10 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
     for bit in range(4):
         waves[f"q{bit}"] = step_wave(times, [2.12e-6], 0, VDDH)
     waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
-    waves["mx0"] = step_wave(times, [2.05e-6], 0, VDD)
-    waves["ql0"] = step_wave(times, [2.08e-6], 0, VDD)
+    waves["selb0"] = [0.0] * len(times)
+    for group in range(4):
+        waves[f"mxb{group}"] = step_wave(times, [1.9e-6], 1, VDD)
+        waves[f"ql{group}"] = step_wave(times, [2.08e-6], 0, VDD)
     write_waves(tmp_path / "access_waves.txt", waves)
     (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
     expected = {"cycles": 3, "kinds": [["idle", 0], ["read", 0], ["idle", 0]], "final": {},
@@ -140,10 +149,10 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
     assert figures["access_ns"] == pytest.approx(120.5, abs=0.6)
     assert figures["errors"] == 0
     assert figures["sae_pulses_min"] == figures["sae_pulses_max"] == 1
-    # SAE is 190 ns wide, the latch follows its input 30 ns later
-    assert figures["sae_margin_ns"] == pytest.approx(160, abs=1)
-    # MX0 sits low over a high RBL0 until 40 ns after SAE rises; the rails never fall
-    assert figures["select_margin_ns"] == pytest.approx(-40, abs=0.01)
+    # SAE falls at 2.2005 us, the latches are within 10% of VDD at 2.0809 us
+    assert figures["sae_margin_ns"] == pytest.approx(119.6, abs=0.01)
+    # SELB0 is low from the start, so the selects are settled at the rising edge of 1.5005 us
+    assert figures["select_margin_ns"] == pytest.approx(510, abs=0.01)
     assert figures["recovery_ns"] == pytest.approx(500, abs=0.01)
 
 
@@ -154,8 +163,6 @@ def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
     for bit in range(4):
         waves[f"q{bit}"] = [0.0] * len(times)
     waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
-    waves["mx0"] = [0.0] * len(times)
-    waves["ql0"] = [0.0] * len(times)
     write_waves(tmp_path / "access_waves.txt", waves)
     (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
     expected = {"cycles": 3, "kinds": [], "final": {}, "reads": [{"cycle": 1, "address": 0, "data": 15, "sample_tclk": 3}]}
@@ -176,6 +183,9 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "short.txt").write_text("time v(q0)\n0 0 5\n1e-9 1\n2e-9 1\n")
     with pytest.raises(readout.ReadoutError):
         readout.read_waves(tmp_path / "short.txt")
+    (tmp_path / "twice.txt").write_text("time v(q0) v(xdut.q0)\n0 0 0\n1e-9 1 1\n2e-9 1 1\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.read_waves(tmp_path / "twice.txt")
     (tmp_path / "run.log").write_text("tclk_s = failed\n")
     with pytest.raises(readout.ReadoutError):
         readout.need(readout.read_measures(tmp_path / "run.log"), "tclk_s")
@@ -183,48 +193,97 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         readout.need(readout.read_measures(tmp_path / "run.log"), "vdd_v")
 
 
-def test_select_margin_from_last_mismatch_to_sae():
-    # address 6 selects column 2 of each group; CLK rises at 1.5 us and falls at 2 us
-    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]),
-             "mx1": (0, [1.62e-6, 1.8e-6]), "rbl6": (1, [1.75e-6]),
-             "mxb3": (0, [1.58e-6])}
-    waves = read_record(edges)
-    expected = two_reads()
-    # the stale MX1 ends at 1.6205 us, SAE rises at 2.0505 us; the second read is clean from 3.5 us
-    assert readout.select_margin(expected, waves, TCLK, VDD, VDDH) == pytest.approx(430e-9, abs=1e-11)
+def test_select_margin_from_last_selb_settling_to_sae():
+    # address 6 selects word 2; SELB2 falls at 1.6 us and is within 10% of VDD 0.9 ns later
+    waves = read_record({"sae": SENSE, "selb2": (1, [1.6e-6])})
+    # the second read keeps word 2, so its lines are settled at its rising edge and it leaves 550 ns
+    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(2.0505e-6 - 1.6009e-6, abs=1e-11)
 
 
-def test_select_margin_takes_the_latest_group_in_either_order():
-    for late, early in (("mx1", "mxb3"), ("mxb3", "mx1")):
-        edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), late: (0, [1.7e-6]), early: (0, [1.6e-6])}
-        waves = read_record(edges)
-        assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(350e-9, abs=1e-11)
+def test_select_margin_takes_the_latest_line_in_either_order():
+    # address 5 selects word 1; SELB1 falls and SELB2, low before, rises back
+    for falls, rises, late in ((1.7e-6, 1.6e-6, 1.7009e-6), (1.6e-6, 1.7e-6, 1.7009e-6)):
+        waves = read_record({"sae": SENSE, "selb1": (1, [falls]), "selb2": (0, [rises])})
+        assert readout.select_margin(two_reads(5, 5), waves, TCLK, VDD, VDDH) == pytest.approx(2.0505e-6 - late, abs=1e-11)
 
 
 def test_select_margin_takes_the_worse_read_in_either_order():
+    # address 6 then address 5: SELB2 falls for the first read, SELB1 falls and SELB2 rises for the second
     for first, second in ((1.7e-6, 3.6e-6), (1.6e-6, 3.7e-6)):
-        edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "mx0": (0, [first, 3.5e-6 - 1e-9, second])}
+        waves = read_record({"sae": SENSE, "selb2": (1, [first, second]), "selb1": (1, [second])})
+        assert readout.select_margin(two_reads(6, 5), waves, TCLK, VDD, VDDH) == pytest.approx(349.6e-9, abs=1e-11)
+
+
+def test_select_margin_is_negative_when_a_line_settles_late():
+    # SELB2 reaches its level only 100 ns after SAE rises
+    waves = read_record({"sae": SENSE, "selb2": (1, [2.15e-6])})
+    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(2.0505e-6 - 2.1509e-6, abs=1e-11)
+    # a stale line that dips while SAE is high counts up to its return
+    waves = read_record({"sae": SENSE, "selb2": (1, [1.6e-6]), "selb0": (1, [2.1e-6, 2.12e-6])})
+    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(2.0505e-6 - 2.1209e-6, abs=1e-11)
+    # a read whose SAE never fires counts its whole window
+    waves = read_record({"sae": (0, [4.05e-6, 4.2e-6]), "selb2": (1, [1.6e-6])})
+    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(1.5005e-6 - 3e-6, abs=1e-11)
+
+
+def test_select_margin_ignores_the_next_read_changing_the_lines():
+    # the second read selects word 1, so SELB2 rises at its rising edge, after the first read's SAE has fallen
+    waves = read_record({"sae": SENSE, "selb2": (1, [1.6e-6, 3.6e-6]), "selb1": (1, [3.6e-6])})
+    assert readout.select_margin(two_reads(6, 5), waves, TCLK, VDD, VDDH) == pytest.approx(2.0505e-6 - 1.6009e-6, abs=1e-11)
+
+
+def test_sae_margin_from_latch_settling_to_sae_fall():
+    # a 1 in bit 0: MXB0 falls at 1.8 us, QL0 rises at 2.08 us and is within 10% of VDD at 2.0809 us
+    # the other bits read 0, so MX1 to MX3 fall and their latches, already low, settle at the rail's fall
+    edges = {"sae": SENSE, "mxb0": (1, [1.8e-6, 2.3e-6]), "ql0": (0, [2.08e-6])}
+    edges.update({f"mx{group}": (1, [1.8e-6, 2.3e-6, 3.8e-6]) for group in range(1, 4)})
+    edges["mxb0"] = (1, [1.8e-6, 2.3e-6, 3.8e-6])
+    waves = read_record(edges)
+    expected = two_reads(6, 6, 0b0001, 0b0001)
+    assert readout.sae_margin(expected, waves, TCLK, VDD, VDDH) == pytest.approx(2.2005e-6 - 2.0809e-6, abs=1e-11)
+    # the rail of the other value is not the data rail, so a swapped rail reads no data
+    swapped = two_reads(6, 6, 0b1110, 0b1110)
+    assert readout.sae_margin(swapped, waves, TCLK, VDD, VDDH) < 0
+
+
+def test_sae_margin_takes_the_worst_group_and_read_in_either_order():
+    for late_group, early_group in ((1, 2), (2, 1)):
+        edges = {"sae": SENSE, f"ql{late_group}": (0, [2.15e-6]), f"ql{early_group}": (0, [2.05e-6])}
+        edges.update({f"mxb{group}": (1, [1.8e-6, 2.3e-6, 3.8e-6]) for group in range(4)})
+        edges.update({f"ql{group}": (0, [2.1e-6]) for group in (0, 3)})
         waves = read_record(edges)
-        # the worse read leaves 350 ns either way, measured from the crossing half way up each 1 ns ramp
-        assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(350e-9, abs=1e-11)
+        assert readout.sae_margin(two_reads(6, 6, 0b1111, 0b1111), waves, TCLK, VDD, VDDH) == pytest.approx(2.2005e-6 - 2.1509e-6, abs=1e-11)
+    for first, second in ((2.15e-6, 4.1e-6), (2.1e-6, 4.15e-6)):
+        edges = {"sae": SENSE, "mxb0": (1, [1.8e-6, 2.3e-6]), "mx0": (1, [3.8e-6]), "ql0": (0, [first, second])}
+        edges.update({f"mx{group}": (1, [1.8e-6, 2.3e-6, 3.8e-6]) for group in range(1, 4)})
+        waves = read_record(edges)
+        assert readout.sae_margin(two_reads(6, 6, 0b0001, 0), waves, TCLK, VDD, VDDH) == pytest.approx(49.6e-9, abs=1e-11)
 
 
-def test_select_margin_is_negative_while_a_mismatch_outlasts_sae():
-    # MXB2 follows column 9's falling RBLB for address 1; the selected RBLB9 is high, so it is wrong until 2.15 us
-    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "mxb2": (1, [1.9e-6, 2.15e-6])}
+def test_sae_margin_ignores_a_dip_after_sae_has_fallen():
+    # the next read's rail couples into the held latch at 2.6 us, after this read's SAE has fallen
+    edges = {"sae": SENSE, "mxb0": (1, [1.8e-6, 2.3e-6, 2.6e-6]), "ql0": (0, [2.08e-6, 2.6e-6, 2.605e-6])}
+    edges.update({f"mx{group}": (1, [1.8e-6]) for group in range(1, 4)})
+    one_read = {"cycles": 3, "reads": [{"cycle": 1, "address": 6, "data": 1, "sample_tclk": 3}]}
     waves = read_record(edges)
-    assert readout.select_margin(two_reads(1, 1), waves, TCLK, VDD, VDDH) == pytest.approx(-100e-9, abs=1e-11)
-    # a mismatch that lasts to the end of the window counts the whole rest of it
-    edges["mxb2"] = (1, [1.9e-6])
-    waves = read_record(edges)
-    assert readout.select_margin(two_reads(1, 1), waves, TCLK, VDD, VDDH) == pytest.approx(-(3e-6 - 2.0505e-6), abs=1e-11)
+    assert readout.sae_margin(one_read, waves, TCLK, VDD, VDDH) == pytest.approx(2.2005e-6 - 2.0809e-6, abs=1e-11)
 
 
-def test_select_margin_ignores_a_mux_output_that_follows_its_rail():
-    edges = {"sae": (0, [2.05e-6, 2.2e-6, 4.05e-6, 4.2e-6]), "rbl10": (1, [1.75e-6, 2.3e-6]), "mx2": (1, [1.8e-6, 2.4e-6])}
+def test_sae_margin_is_negative_when_the_latch_is_late():
+    edges = {"sae": SENSE, "mxb0": (1, [1.8e-6]), "ql0": (0, [2.25e-6])}
+    edges.update({f"mx{group}": (1, [1.8e-6]) for group in range(1, 4)})
+    one_read = {"cycles": 3, "reads": [{"cycle": 1, "address": 6, "data": 1, "sample_tclk": 3}]}
     waves = read_record(edges)
-    # no mismatch at all, so the margin runs from the rising edge at 1.5005 us
-    assert readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(550e-9, abs=1e-11)
+    assert readout.sae_margin(one_read, waves, TCLK, VDD, VDDH) == pytest.approx(2.2005e-6 - 2.2509e-6, abs=1e-11)
+    # a latch that never gets there counts until the sample at 3 us
+    edges["ql0"] = (0, [])
+    waves = read_record(edges)
+    assert readout.sae_margin(one_read, waves, TCLK, VDD, VDDH) == pytest.approx(2.2005e-6 - 3e-6, abs=1e-11)
+    # a data rail that never falls leaves the latch without data
+    del edges["mxb0"]
+    edges["ql0"] = (0, [2.08e-6])
+    waves = read_record(edges)
+    assert readout.sae_margin(one_read, waves, TCLK, VDD, VDDH) == pytest.approx(1.5005e-6 - 3e-6, abs=1e-11)
 
 
 def test_recovery_from_last_rail_back_to_next_rise():
@@ -252,23 +311,31 @@ def test_recovery_is_negative_when_a_rail_is_late():
     assert readout.recovery(two_reads(), waves, TCLK, VDD, VDDH) == pytest.approx(-(4.7e-6 - 2.5005e-6), abs=1e-11)
 
 
-def test_select_margin_and_recovery_need_every_trace():
-    waves = read_record({})
+def test_margins_need_every_trace():
+    waves = read_record({"sae": SENSE})
     del waves["rblb12"]
     with pytest.raises(readout.ReadoutError):
         readout.recovery(two_reads(), waves, TCLK, VDD, VDDH)
-    with pytest.raises(readout.ReadoutError):
-        readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
-    waves = read_record({})
-    del waves["mxb1"]
-    with pytest.raises(readout.ReadoutError):
-        readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    for name in ("selb3", "sae"):
+        waves = read_record({"sae": SENSE})
+        del waves[name]
+        with pytest.raises(readout.ReadoutError):
+            readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    for name in ("mx1", "ql2", "sae"):
+        waves = read_record({"sae": SENSE})
+        del waves[name]
+        with pytest.raises(readout.ReadoutError):
+            readout.sae_margin(two_reads(), waves, TCLK, VDD, VDDH)
     # a clock stuck low has no edge to measure from
     waves = read_record({})
     waves["clk"] = [0.0] * len(waves["time"])
     with pytest.raises(readout.ReadoutError):
         readout.select_margin(two_reads(), waves, TCLK, VDD, VDDH)
     with pytest.raises(readout.ReadoutError):
+        readout.sae_margin(two_reads(), waves, TCLK, VDD, VDDH)
+    with pytest.raises(readout.ReadoutError):
         readout.recovery(two_reads(), waves, TCLK, VDD, VDDH)
     with pytest.raises(readout.ReadoutError):
         readout.recovery({"cycles": 1, "reads": []}, read_record({}), TCLK, VDD, VDDH)
+    with pytest.raises(readout.ReadoutError):
+        readout.sae_margin({"cycles": 1, "reads": []}, read_record({}), TCLK, VDD, VDDH)

@@ -67,7 +67,7 @@ The drawn column signs off on its own configuration (`signoff/column.toml`) with
 
 In the CI run at commit e62149e, the macro's configuration ended SIGNOFF PASS, with every row met but the stretch row fast_clock, which gates nothing, and with all three planted faults caught. Its open items that are not rows (findings of the latest review and one left-out check) stand in the pending list. In that run the whole-array bench writes and reads its patterns at all five corners with no wrong bit and no disturbed cell, and its highest stray word-line level is 5.06 mV (ff_hot) against the project's own 50 mV limit. The access time at ss_cold is 141.1 ns against 300 ns, and the model's access time is within 0.9% of the transistors' at every corner (sf_cold worst). The self-test controller finds all 14 injected faults and passes the clean model, and routes in the stock flow with no violation, 8.16 ns of setup slack and 0.13 ns of hold slack. The access bench reads without error with two mismatch samples at ss_cold and at sf_cold. The status column says "on the schematic" because the macro's configuration is of kind models; the column inside it is the extracted one. The read energy at tt is 0.350 pJ against 0.5 pJ: only the four columns of the selected word position pull their virtual ground and fire their sense amplifiers. Standby leakage at ff_hot is 263.6 nA against 300 nA, which misses the project's aim of 240 nA.
 
-The leakage and energy benches also report the current or charge of each block kind, from a copy of the top with one supply a block kind (`cells/kunzite_sram_split.sp`). The write stacks of the cells draw their standby current from WBL and WBLB, so it appears under the write drivers.
+The leakage and energy benches also report the current or charge of each block kind, from a copy of the top with one supply a block kind (`cells/kunzite_sram_split.sp`). In standby the write bitlines float near ground, so the little current left in the cells' write stacks flows between cells and appears under the array.
 
 ## Real-number model and self-test
 
@@ -90,7 +90,7 @@ The leakage and energy benches also report the current or charge of each block k
 | VDDH | supply | | 1.08 to 1.32 V |
 | VSS | ground | | |
 
-The 1.2 V domain launches EN, WE, A and D within 10 ns after the falling edge of CLK, which gives about 490 ns of setup and 510 ns of hold about the rising edge at 1 MHz. That is the timing every bench runs. A shorter setup is not supported: with 200 ns of setup the access sequence read a word wrong at ss_cold in a run outside CI (see the design review, finding M4). Sample Q at the falling edge that ends the cycle after the read, two falling edges after the launch of its pins. After both supplies are up, give one clock cycle with EN low, which sets every control latch. Keep OE low whenever VDD is not good.
+The macro captures EN, WE, A and D at the rising edge of CLK. Give them at least 200 ns of setup before it and 200 ns of hold after it, which the rows pin_setup (ss_cold) and pin_hold (ss_cold and ff_hot) run on the access sequence. Launching them from the falling edge, as the self-test controller does, leaves about 300 ns of margin on each side at 1 MHz. Sample Q at the falling edge that ends the cycle after the read, two falling edges after the launch of its pins. After both supplies are up, give one clock cycle with EN low, which sets every control latch. Keep OE low whenever VDD is not good.
 
 ## Using the repository
 
@@ -117,9 +117,9 @@ CI (`.ci/run`) installs its system and Python packages and calls `make test`. It
 | `cells/` | one block a file, the column, the array and the macro top, and the estimated wire loads |
 | `benches/` | ngspice decks, the stimulus generators of the whole-macro and pattern benches, the readout of the whole-macro benches, the model bench and the self-test testbenches |
 | `scripts/` | the gm/ID sweep, the generator of the array and top netlists, the column layout script and its plot, and the generators of the datasheet's tables and plots |
-| `signoff/` | the sign-off configurations of the macro and the drawn column, their locked limits, the pending list, and `crossings.toml` for the corner crossings run outside CI |
+| `signoff/` | the sign-off configurations of the macro and the drawn column, their locked limits and the pending list |
 | `model/` | the real-number SystemVerilog model of the macro |
 | `rtl/` | the March C- self-test controller |
 | `flow/` | the stock OpenROAD flow script of the self-test controller, its configuration and constraints |
 | `tests/` | Python tests, in `tests/cases/` the generated stimulus and expected data, and in `tests/faults/` the planted faults |
-| `doc/` | the datasheet (`datasheet.md`) and its plots, gm/ID tables, block ports (`blocks.md`), the design review (`design_review.rst`), the corner crossings (`crossings.md`), the column layout picture, the CI run time and the notes on design failures |
+| `doc/` | the datasheet (`datasheet.md`) and its plots, gm/ID tables, block ports (`blocks.md`), the design review (`design_review.rst`), the corner crossings (`crossings.md`, with `crossings.toml`, the configuration of their passive corners, which CI does not run), the column layout picture, the CI run time and the notes on design failures |

@@ -20,14 +20,14 @@ Every block is one file under `cells/`, named as its subcircuit. Leaf blocks are
 | decoder | A0 A1 A2 A3 A4 A5 ROW0 ... ROW15 COL0 COL1 COL2 COL3 VDD VSS | sg13g2_stdcell netlist. ROW r is high when A[5:2] = r, COL w when A[1:0] = w. COL feeds the column-select drivers and the hold latches in control. |
 | wordline_driver | WL SEL EN VDD VSS | WL = SEL and EN. The line PMOS takes its source from EN, so the enable itself lifts the selected line and the PMOS sees no voltage in standby. RWL rows take EN = RDEN, WWL rows EN = WREN. Four more instances (`xven0` to `xven3`) drive the VGND enables VEN<w> = COL<w> and RDEN. |
 | column_select_driver | WCS SEL EN VDD VSS | WCS = SEL and EN (EN = WREN), built as the word-line driver and sized for 128 gates. |
-| write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1. Both high otherwise. |
+| write_driver | WBL WBLB D WREN VDD VSS | With WREN high, pulls WBL low for D = 0 and WBLB low for D = 1, and holds the other at VDD. With WREN low both float, and the cells' write stacks keep them a little above ground, which cuts the stacks' standby leakage. |
 | control | CLK EN WE A0 ... A5 D0 ... D3 DONE0 ... DONE3 COL0 ... COL3 AL0 ... AL5 DL0 ... DL3 SELB0 ... SELB3 RDEN WREN SAE SAEW0 ... SAEW3 PRE_B VDD VSS | Input latches (AL, DL and the flags), hold latches for the decoded column (instances `xhs0` to `xhs3`, storage nets `hs0` to `hs3`) and the read flag, phase signals and completion (storage net `comp`). SELB<w> falls in the high phase of a read of word w and holds through its low phase. Every SELB is high in writes and in standby. SAE opens the output latches; SAEW<w>, the same pulse gated by SELB<w>, fires the sense amplifiers of word w's columns only. |
 
 ## Output path
 
 | block | ports | function |
 |---|---|---|
-| column_mux | IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 SB0 SB1 SB2 SB3 OUT OUTB VDD VSS | sg13g2_stdcell 4:1 mux of both rails, with no select decoding of its own. SB<w> low selects IN<w> and INB<w>. With every SB high, OUT and OUTB are high. |
+| column_mux | IN0 INB0 IN1 INB1 IN2 INB2 IN3 INB3 SB0 SB1 SB2 SB3 OUT OUTB VDD VSS | sg13g2_stdcell 4:1 mux of both rails, with no select decoding of its own. SB<w> low selects IN<w> and INB<w>. With every SB high, OUT and OUTB are high. The nor2 pair of word w takes its supply through a PMOS header gated by SB<w>, and the two nor4 take their ground through an NMOS footer that is on while any SB is low, so in standby only the switches leak. |
 | output_latch | D DB SAE Q DONE VDD VSS | Transparent while SAE is high. DONE is high when SAE is high, D and DB differ and Q equals D. |
 | level_shifter | IN OE OUT VDD VDDH VSS | Wilson current-mirror shifter with an rsil limit and a VDDH output inverter. OE low holds OUT low and stops all current. |
 | decoupling | PLUS MINUS | cap_cmim. One instance on VDD, one on VDDH. |

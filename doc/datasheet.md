@@ -43,14 +43,15 @@ Each 1.2 V input drives only the gates of one inverter on VDD. Never connect a 1
 
 ## Pin timing
 
-An access takes one clock cycle. You launch EN, WE, A and D for cycle `k` on the falling edge of CLK at `k tclk`, the macro captures them at the rising edge at `(k + 0.5) tclk`, and a read senses at the falling edge at `(k + 1) tclk`. Read data appear on Q one access time after that falling edge, and you sample them at the following falling edge, at `(k + 2) tclk`. Q then holds until the access time of the next read.
+An access takes one clock cycle. The macro captures EN, WE, A and D for cycle `k` at the rising edge of CLK at `(k + 0.5) tclk`, and a read senses at the falling edge at `(k + 1) tclk`. Read data appear on Q one access time after that falling edge, and you sample them at the following falling edge, at `(k + 2) tclk`. Q then holds until the access time of the next read. The inputs for cycle `k` may change at any time from 200 ns after the rising edge of cycle `k - 1` until 200 ns before the rising edge of cycle `k`. Launching them from the falling edge at `k tclk`, as the self-test controller does, puts them in the middle of that window.
 
 ```
  time       k tclk       (k+0.5) tclk   (k+1) tclk     (k+1.5) tclk   (k+2) tclk
               |              |              |              |              |
  CLK     -----\______________/--------------\______________/--------------\______
  EN WE A D  ==|X=== cycle k ================|X=== cycle k+1 ==============|X====
-              |<-10 ns                      |<-10 ns
+                             |-hold|                 |setup|
+                                    inputs of k+1 change here
  Q       ========= earlier read ====================XX== read of cycle k =======
                                             |<-tacc->|                    ^ sample
 ```
@@ -58,14 +59,13 @@ An access takes one clock cycle. You launch EN, WE, A and D for cycle `k` on the
 | parameter | value | condition |
 |---|---|---|
 | clock period tclk | 1 us | 50% duty cycle |
-| input launch after the falling edge | 10 ns | as every bench drives the pins |
-| input setup before the rising edge | about 490 ns | follows from the launch time |
-| input hold after the rising edge | about 510 ns | follows from the launch time |
+| input setup before the rising edge | at least 200 ns | row pin_setup, run at ss_cold |
+| input hold after the rising edge | at least 200 ns | row pin_hold, run at ss_cold and ff_hot |
 | access time tacc, falling edge to Q at half of VDDH, 10 fF | at most 300 ns | ss_cold, limit of the specification |
 | Q sampled | at the falling edge at `(k + 2) tclk` | |
 | Q hold after the falling edge (shortest access time) | 6.8 ns | ff_hot, see below |
 
-Launch your inputs from the falling edge as shown. Every bench that signs the macro off drives its pins this way, and no shorter setup or hold time is signed off. A whole-macro access run with 200 ns of setup at ss_cold read 8 wrong bits, outside CI (Design review, section Review of the second landing, row M4).
+The rows pin_setup and pin_hold run the access bench's sequence with every input launched 200 ns before the rising edge at ss_cold, where the address path is slowest, and changed 200 ns after it at ss_cold, where the input latches close latest, and at ff_hot, where the pin path is fastest. Every write in that sequence sits between cycles whose address differs from its own in one bit, and every word that a late or an early address could write is read back afterwards. Both read without a wrong bit (results table below). With 200 ns of setup at ss_cold, a row that rises settles up to about 46 ns after the rising edge, and its word line then rises about 25 ns later than with a launch at the falling edge. The access time does not change, and the high-sigma read of the results table uses that later word line. A row that falls, the one that a late address could write, settles about 110 ns before the write enable rises. Setup and hold were not run at the other corners.
 
 The worst access time that was measured is in the results table below. Note that a read in cycle `k + 1` moves Q one access time after the falling edge at `(k + 2) tclk`, the same edge at which you sample the read of cycle `k`. The hold time of your sampling register, with its clock skew to the macro's CLK, must therefore be shorter than the shortest access time. At ff_hot the first Q bit crossed half of VDDH 6.8 ns after the falling edge, and the slowest 6.96 ns after it, in `signoff sim signoff/kunzite.toml access --corner ff_hot --samples 0` on the working tree at commit 60724c4 (five reads, the figure taken by `python3 scripts/datasheet.py --shortest-access` from the run folder). The shortest access time at the other corners was not measured.
 
@@ -91,11 +91,20 @@ The macro is signed off at five corners. sf_cold is the worst case for writing a
 
 ## Power-up and power-down
 
-Hold OE low whenever VDD is not good, that is while VDD ramps up, while it is off and while it ramps down. With VDD at 0 V and OE high, the internal node of each level shifter floats near mid-rail and draws current from VDDH: 0.1 uA at tt and 1.6 uA at ff_hot per shifter, measured outside CI (Design review, section Review of the second landing, row M2). OE low turns off the footer of every shifter. The VDDH current with VDD at 0 V and OE low has no bench yet, so it is not given here.
+Hold OE low whenever VDD is not good, that is while VDD ramps up, while it is off and while it ramps down. OE low turns off the footer of every level shifter and holds its internal node at VDDH, so Q stays low and the shifters draw almost nothing from VDDH. With VDD at 0 V and OE high, that node floats near mid-rail instead and each shifter draws current from VDDH. The startup bench gives, for the four shifters with VDD at 0 V:
+
+| OE | corner | current from VDDH | highest Q |
+|---|---|---|---|
+| low | ff_hot | 2.42 nA (row shifter_vdd_off, at most 10 nA) | below 1 uV |
+| low | tt | 0.049 nA | below 1 uV |
+| high | ff_hot | 6.21 uA | 5.8 mV |
+| high | tt | 0.457 uA | 0.7 mV |
+
+These figures come from `signoff sim signoff/kunzite.toml startup --corner C` in the working tree on 2026-12-23, and the row's figure in CI is in the results table.
 
 After both supplies are up, give one clock cycle with EN low. It sets every control latch, and until then the state of the macro is undefined. The contents of the array are kept as long as VDD stays within its range, and are lost when VDD is removed.
 
-For standby, stop CLK low with EN and OE low. The address and data pins may rest at either level. Standby current is given below with CLK stopped low. With CLK stopped high and the address, data and WE pins high, standby at ff_hot rose from 263.6 nA to 278.1 nA in a run outside CI (Design review, section Review of the second landing, row M1).
+For standby, stop CLK low or high with EN and OE low. The address, data and WE pins may rest at either level. Standby current is given below for both clock states, and the leakage bench signs off the worse of the two over five fixed mismatch seeds.
 
 ## Results
 
@@ -168,7 +177,7 @@ Standby current from VDD by block (nA). Figures of about 0.01 nA and less are at
 | decoupling | 0 | 2.02e-06 | 4.02e-06 | 2.02e-06 | -2.01e-06 |
 <!-- currents: end -->
 
-The write stacks of the cells draw their standby current through WBL and WBLB, so it appears under write_driver.
+In standby WBL and WBLB float near ground, so the little current left in the cells' write stacks flows between cells and appears under array.
 
 ## Area
 
