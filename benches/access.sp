@@ -4,7 +4,11 @@ Kunzite-SRAM access-time bench
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/kunzite_sram.sp
-.param vdd=0.5 vddh=1.2 tclk=1u launch=10n
+.param vdd=0.5 vddh=1.2 tclk=1u
+
+* Launch the pins 200 ns before the rising edge, the shortest setup of the datasheet, so that the
+* access time and the pin setup come from one run.
+.param launch='tclk/2-200n'
 
 * supplies
 vvdd vdd 0 {vdd}

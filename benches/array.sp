@@ -25,13 +25,12 @@ cq3 q3 0 10f
 .meas tran vdd_v param='vdd'
 .meas tran vddh_v param='vddh'
 
-* A 10 ns maximum step, with the local truncation error allowed 20 times the tolerance (trtol 20 in
-* place of 7). Whole runs at ss_cold and sf_cold with trtol 20 and the hold latch started idle took
-* 20% less analysis time than the earlier settings (default trtol, no start state for the latch) and
-* moved no line or Q crossing by more than 1.4 ns. Longer steps (20 or 50 ns) with a
-* larger trtol stopped ngspice with 'Timestep too small' during writes and reads at the cold corners
-* (see the note on the cold array runs).
-.options trtol=20
+* A 10 ns maximum step and the default trtol. With trtol 20, which had taken 20% less analysis time,
+* the run at tt stopped with 'Timestep too small' at 2.53 us, as the input latches closed in a write,
+* once the devices that close them took L = 0.25 um. Copies of the deck with trtol 15, or trtol 20
+* and a 5 ns step, stopped as well, and trtol 10 ran slower than the default (see the note on pin
+* setup and hold). Longer steps (20 or 50 ns) stopped ngspice during writes and reads at the cold
+* corners (see the note on the cold array runs).
 .tran 10n {stop_time} uic
 
 .save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wcs0) v(xdut.wcs1) v(xdut.wcs2) v(xdut.wcs3)

@@ -152,7 +152,7 @@ def access_sequence():
     sequence.read(0)
     sequence.read(15 * WORDS + 3)
     sequence.write(15 * WORDS + 2, 0b1010)
-    for address in (15 * WORDS + 3, 1, 15 * WORDS + 2, 0):
+    for address in (15 * WORDS + 3, 1, 15 * WORDS + 2):
         sequence.read(address)
     sequence.idle()
     return sequence, start

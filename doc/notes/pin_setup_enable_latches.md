@@ -20,7 +20,7 @@ The same sequence with every pin changed 200 ns after the rising edge read clean
 
 ## Time step
 
-With these netlists, access runs at ss_cold with a 10 ns maximum step stopped with 'Timestep too small' at 3.18 us, naming `xdut.xctl.clkb`, in the completion of the first read after a write. Copies of the deck with a 5 ns step, or with trtol 20, ran through that instant. The access bench takes the 5 ns step, since trtol 20 had stopped the run at tt and 0.40 V before.
+With these netlists, access runs at ss_cold with a 10 ns maximum step stopped with 'Timestep too small' at 3.18 us, naming `xdut.xctl.clkb`, in the completion of the first read after a write. Copies of the deck with a 5 ns step, or with trtol 20, ran through that instant. The access bench takes the 5 ns step, since trtol 20 had stopped the run at tt and 0.40 V before. In the CI run of these netlists the array bench, with trtol 20, stopped the same way at tt, 2.53 us into the run, as the input latches closed in a write, and its other four corners ran through. Copies of that deck to 5 us stopped at the same instant with trtol 15, with itl4 100, and with trtol 20 and a 5 ns step, and ran through with the default trtol (215 s of analysis) or with the default trtol and a 5 ns step (257 s). The array bench takes the default trtol.
 
 ## Rows
 
