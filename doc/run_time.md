@@ -1,22 +1,26 @@
 # CI run time
 
-The last CI run, of commit e62149e on 2026-12-23, took 42 min 14 s (2533 s) of wall time for the whole of `.ci/run` on eight cores (00:19 to 01:01), from a clean clone with an empty HOME, and 278 CPU-minutes (277.3 min user and 1.1 min system, as `time bash .ci/run` printed them). That is under the 60 minutes allowed for a landing and under the 300 CPU-minutes that keep a machine with fewer cores inside the 120-minute limit, though above the aim of 240. `make test` took 2528 s of it. The macro's run ended SIGNOFF PASS, and the drawn column's SIGNOFF PASS.
+The last CI run, of commit f17df41 on 2026-12-23, took 48 min 26 s (2906 s) of wall time for the whole of `.ci/run` on eight cores (06:17 to 07:05), from a clean clone with an empty HOME, and 318 CPU-minutes (316.8 min user and 1.2 min system, as `time bash .ci/run` printed them). That is under the 60 minutes allowed for a landing but over the 300 CPU-minutes that keep a machine with fewer cores inside the 120-minute limit, and it stands in the pending list as ci_cpu_minutes. The planted faults passed 3 of 3 (479 s). `make test` took 2901 s of it. The macro's run ended SIGNOFF PASS, and the drawn column's SIGNOFF PASS.
 
-| part | time |
-|---|---|
-| system and Python packages, Python tests, generated-file check, the column drawing | under 1 min |
-| `signoff run signoff/column.toml` on one worker beside the macro's run (DRC 14 s, LVS, extraction, pattern bench at five corners 326 s, planted layout fault) | about 6 min, inside the macro's run |
-| `signoff run signoff/kunzite.toml` on eight workers: every row | 2158 s |
-| array bench, five corners side by side | 1489 to 1644 s of analysis each (fs_hot 1489, ss_cold 1494, ff_hot 1554, tt 1633, sf_cold 1644) |
-| access bench, 11 runs (five corners, the two stretch points and four mismatch samples) | 272 to 432 s of analysis each |
-| model bench, five corners | about 3 to 4 min of wall time each, 733 s of ngspice analysis in all (block decks and the two-read macro deck) |
-| energy bench at tt | 273 s of analysis |
-| leakage bench at ff_hot | 71 s of analysis |
-| self-test bench in Icarus | a few seconds |
-| stock flow of the self-test controller | about 2 min on one core |
-| planted faults, after the rows | 364 s, nearly all of it the access bench at ss_cold under the SAE pull-up fault, on one core |
+| part | runs | wall time of the runs, summed (s) |
+|---|---|---|
+| array bench, five corners (29 cycles, default trtol) | 5 | 7580 (1466 to 1568 s of analysis each) |
+| access bench: access time and pin setup at ss_cold, pin hold at ss_cold and ff_hot, four mismatch samples, two stretch points | 9 | 4747 (366 to 586 s of analysis each) |
+| leakage bench at ff_hot, two macros, mismatch-free and five seeds | 6 | 1433 |
+| column bench, five corners and 20 samples at ss_cold | 25 | 1046 |
+| sense-amplifier offset, 20 samples | 20 | 984 |
+| decode bench at tt, ss_cold and ff_hot | 3 | 681 |
+| energy bench at tt | 1 | 334 |
+| write and snm benches, 50 samples at five corners each | 500 | 537 |
+| output, startup and high-sigma benches | 11 | 130 |
 
-The planted faults run after every row has ended, so the access run of the SAE pull-up fault adds about six minutes of wall time on one core at the end. It is the cheapest fault that moves a figure of the model, since its row stands at one corner.
+The wall time of each run is taken from its run folder (deck written to log last written) under eight workers, so it is somewhat above the run's own CPU time. The model bench, the self-test bench and the flow are command benches, whose time is not split here; the model bench took about 3 to 4 minutes a corner. The column's own configuration runs on one worker beside the macro's run, and the planted faults run after every row has ended.
+
+## Where the CPU goes
+
+The array bench is most of the excess. At the default trtol its runs took 1466 to 1568 s of analysis, against about 1000 s for the same 29 cycles with trtol 20 outside CI, which stopped at tt with these netlists (see the note on pin setup and hold). The access bench at a 5 ns step took 366 to 586 s a run.
+
+Whole-macro runs cost about 35 to 45 s of CPU per simulated microsecond, so their cost is set by their cycles. One whole-macro array run a corner (29 cycles) carries function and the select, SAE and recovery timing, and the access bench (9 cycles) runs only where its rows need it: access time and pin setup at ss_cold in one run, pin hold at ss_cold and ff_hot, two mismatch samples at ss_cold and at sf_cold, and the two stretch points. The array bench was trimmed from 45 to 29 cycles by writing and reading the checkerboard on rows 6 and 9 only, since the access bench reads the first and last rows and the decode bench drives every row's lines at three corners.
 
 ## What changed since the earlier runs
 
@@ -28,5 +32,7 @@ The planted faults run after every row has ended, so the access run of the SAE p
 | 94ee6f7 | 45 min 14 s (2714 s) | access bench back to the default trtol; access rows first among the project's rows |
 | 5ccdc5c | 44 min 32 s (2672 s) | comments and notes only; the same figures |
 | e62149e | 42 min 14 s (2533 s), 278 CPU-minutes | model bench at five corners, self-test bench, stock flow and two more planted faults; the array runs took 1489 to 1644 s of analysis |
+| d8e4cea | 46 min 39 s, 280 CPU-minutes | the repairs of the second landing's review: timing rows on the array bench, array trimmed to 29 cycles, access bench at a 5 ns step on 10 cycles, leakage bench with two macros, decode bench at three corners, high-sigma bench. The array run at tt stopped with 'Timestep too small' at 2.53 us, so the run ended SIGNOFF FAIL; a whole run would have taken about 17 CPU-minutes more |
+| f17df41 | 48 min 26 s (2906 s), 318 CPU-minutes | array bench at the default trtol, access time and pin setup from one access run, access sequence of 9 cycles |
 
-The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs. Against the architecture's estimates, the model bench took about 3 to 4 minutes a corner (estimate 5), the self-test bench a few seconds (1 min) and the flow about 2 minutes (10 min).
+The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs and the note on pin setup and hold.
