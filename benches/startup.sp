@@ -101,6 +101,9 @@ let settle_ns = settle * 1e9 * (settle gt 0) + 0
 echo settle_ns = $&settle_ns
 
 * average VDDH current and highest Q of each set
+* A failed measure keeps these values, 1 A from VDDH, which no row can pass.
+let vddh_off = -1
+let vddh_on = -1
 meas tran vddh_off avg i(VDDHC) from=2u to=4u
 meas tran vddh_on avg i(VDDHD) from=2u to=4u
 let q_off = vector(4)
