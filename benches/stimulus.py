@@ -104,28 +104,35 @@ def initial_states(contents, instances=("xdut",)):
     return lines
 
 
+def one_hot(word, inverse=False):
+    """Bit word set alone, or clear alone with inverse."""
+    value = 1 << word
+    return value ^ (2 ** BITS - 1) if inverse else value
+
+
 def array_sequence():
-    """Checkerboard over its inverse on rows 6 and 9, one-hot words on row 3, and a write, write, read on row 10.
-    Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
-    rows = [6, 9]
+    """One-hot words on row 6 and their inverse on row 9, each written over its complement and read back, then a
+    write, write, read on row 10.
+
+    Every cell of both rows flips and every column reads a 0 in one row and a 1 in the other. The four words of a
+    row differ from each other and each bit of a word from the others, so crossed data bits or a stuck mux select
+    show. Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
+    rows = {6: False, 9: True}
     contents = {row * WORDS + word: checkerboard(row, word, inverse=True) for row in range(ROWS) for word in range(WORDS)}
+    for row, inverse in rows.items():
+        for word in range(WORDS):
+            contents[row * WORDS + word] = one_hot(word, not inverse)
     sequence = Sequence(contents)
     start = dict(sequence.contents)
     sequence.idle()
 
-    # write the checkerboard, which flips every cell of both rows, and read it back
-    for row in rows:
+    # write the one-hot words over their complements, which flips every cell of both rows, and read them back
+    for row, inverse in rows.items():
         for word in range(WORDS):
-            sequence.write(row * WORDS + word, checkerboard(row, word))
+            sequence.write(row * WORDS + word, one_hot(word, inverse))
     for row in rows:
         for word in range(WORDS):
             sequence.read(row * WORDS + word)
-
-    # write one bit a word, so that crossed data bits or a stuck mux select show
-    for word in range(WORDS):
-        sequence.write(3 * WORDS + word, 1 << word)
-    for word in range(WORDS):
-        sequence.read(3 * WORDS + word)
 
     # Write two words of one row with opposite data, then read the first. A column select that
     # lingers from the first write would put the second word's data into it as well.

@@ -76,7 +76,7 @@ Before circuit work, concrete cases were worked through the architecture by read
    * - S2
      - Every checkerboard word is 0000 or 1111, so crossed data bits or a stuck mux select pass.
      - high
-     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back.
+     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back. Since the run-time repair of the second landing's review, row 6 takes these one-hot words and row 9 their inverse in place of the checkerboard, each written over its complement, so that every cell of both rows still flips, and row 3 is no longer written.
      - array bench, counted in ``errors``
      - CI run at commit f809ca8: counted in the array bench's errors, 0 at tt, ff_hot and fs_hot
    * - S3
@@ -198,3 +198,5 @@ A review of the second landing read the landed netlists, benches, readout and pe
      - The stop needed the control netlist of commit 9f05bb7 together with the bench's 50 ns maximum step, during a read's completion. The bench now takes a 10 ns step and the loads of the per-word read enables, and has 33 cycles, each row read once and written once.
      - decode bench at tt, ss_cold and ff_hot (row decode_every_address)
      - 0 wrong lines at all three corners; address to row 324.1 ns at ss_cold
+
+The CI run at commit f17df41, which lands these repairs with the access bench's pins launched 200 ns before the rising edge, read the rows as follows (README results table): standby at ff_hot 208.71 nA with the clock stopped low and 220.31 nA with it stopped high, 226.17 to 236.60 nA over the five mismatch seeds, hold SNM 121.55 mV and write margin 55.556 mV (M1); 2.4178 nA from VDDH with VDD at 0 V and OE low (M2); select margin at least 460.24 ns (ss_cold), SAE margin at least 4.271 ns (ff_hot; 69.863 ns at ss_cold) and recovery at least 175.19 ns (ss_cold), from the array bench at every corner (M3); no wrong bit with 200 ns of setup at ss_cold or 200 ns of hold at ss_cold and ff_hot, and an access time of 141.65 ns (M4); no wrong read in the high-sigma bench (M5); no wrong line in the decode bench at tt, ss_cold and ff_hot (M6). That run took 318 CPU-minutes, over the 300 allowed; the faster step settings tried since, and the shorter array sequence taken instead, are in the note on the cold array runs.

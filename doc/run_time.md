@@ -22,6 +22,10 @@ The array bench is most of the excess. At the default trtol its runs took 1466 t
 
 Whole-macro runs cost about 35 to 45 s of CPU per simulated microsecond, so their cost is set by their cycles. One whole-macro array run a corner (29 cycles) carries function and the select, SAE and recovery timing, and the access bench (9 cycles) runs only where its rows need it: access time and pin setup at ss_cold in one run, pin hold at ss_cold and ff_hot, two mismatch samples at ss_cold and at sf_cold, and the two stretch points. The array bench was trimmed from 45 to 29 cycles by writing and reading the checkerboard on rows 6 and 9 only, since the access bench reads the first and last rows and the decode bench drives every row's lines at three corners.
 
+## Faster settings tried
+
+Copies of the array and access decks of the CI run at commit f17df41, run outside CI with their options edited, give the analysis time that each setting would save, but none ran through every whole-macro run of the rows: reltol 1e-3 with the 10 ns step (768 to 810 s for an array run, about half) stopped three of the five array corners, trtol 20 with rshunt 1e12 (925 to 1016 s) stopped the array at tt, and reltol 1e-3 with a 5 ns step stopped the array at tt and sf_cold and both access samples at sf_cold. Each stop is a Newton iterate that is NaN at every node (the note on the cold array runs has the runs and what was ruled out). The options stay as they were. The array bench was shortened from 29 to 21 cycles instead, with the one-hot words on rows 6 and 9 in place of the checkerboard there and of the one-hot row 3, and takes a 5 ns step, since the 21 cycles stopped at ss_cold with the 10 ns step; its five runs outside CI then took 966 to 1041 s of analysis.
+
 ## What changed since the earlier runs
 
 | commit | wall time | what changed |
