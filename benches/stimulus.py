@@ -115,8 +115,8 @@ def array_sequence():
     write, write, read on row 10.
 
     Every cell of both rows flips and every column reads a 0 in one row and a 1 in the other. The four words of a
-    row differ from each other and each bit of a word from the others, so crossed data bits or a stuck mux select
-    show. Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
+    row differ from each other, and across them each data bit is set (row 6) or clear (row 9) in one word alone,
+    so crossed data bits or a stuck mux select show. Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
     rows = {6: False, 9: True}
     contents = {row * WORDS + word: checkerboard(row, word, inverse=True) for row in range(ROWS) for word in range(WORDS)}
     for row, inverse in rows.items():
