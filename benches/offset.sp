@@ -49,11 +49,12 @@ xmuxb outb rblb vss vss vss vss vss vdd vss sg13g2_mux4_1
 save v(rbl) v(rblb)
 
 * bisect the difference at which the pair changes side, within 60 mV either way
-* Each trial runs 400 ns because a stdcell buffer at 0.45 V and 0 C takes over 100 ns to raise SAE.
+* Ten trials leave 0.12 mV of uncertainty against a sigma near 10 mV. Each trial runs 400 ns because
+* a stdcell buffer at 0.45 V and 0 C takes over 100 ns to raise SAE.
 let lower = -0.06
 let upper = 0.06
 let step = 0
-while step < 14
+while step < 10
   let middle = (lower + upper) / 2
   alterparam difference = $&middle
   reset

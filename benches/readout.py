@@ -336,10 +336,20 @@ def read_windows(expected, tclk):
     return [(read, (read["cycle"] + 1) * tclk, read["sample_tclk"] * tclk) for read in expected["reads"]]
 
 
+def sampled_within(expected, cycles):
+    """The expected data cut to the reads whose Q is sampled within the first `cycles` cycles of the sequence."""
+    if cycles != int(cycles) or not 1 <= cycles <= expected["cycles"]:
+        raise ReadoutError(f"the run took {cycles} cycles of a sequence of {expected['cycles']}")
+    reads = [read for read in expected["reads"] if read["sample_tclk"] <= cycles]
+    if not reads:
+        raise ReadoutError(f"no read of the sequence is sampled within its first {int(cycles)} cycles")
+    return dict(expected, reads=reads)
+
+
 def access_figures(folder):
-    """Access time and errors, with the timing figures of every read."""
-    expected = load_expected("access")
+    """Access time and errors, with the timing figures of every read sampled within the cycles run."""
     measures = read_measures(folder / "run.log")
+    expected = sampled_within(load_expected("access"), need(measures, "cycles_run"))
     waves = read_waves(folder / "access_waves.txt")
     tclk, vdd, vddh = need(measures, "tclk_s"), need(measures, "vdd_v"), need(measures, "vddh_v")
     times = waves["time"]
@@ -359,7 +369,8 @@ def access_figures(folder):
             slowest = max(slowest, (moves[0] if moves else stop) - edge)
     if slowest == 0.0:
         raise ReadoutError("no read changed Q, so no access time was seen")
-    figures = {"access_ns": round(slowest * 1e9, 3), "errors": read_errors(expected, waves, tclk, vddh)}
+    figures = {"access_ns": round(slowest * 1e9, 3), "errors": read_errors(expected, waves, tclk, vddh),
+               "reads": len(expected["reads"])}
     figures.update(timing_figures(expected, waves, tclk, vdd, vddh))
     return figures
 

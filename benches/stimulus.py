@@ -33,9 +33,9 @@ class Sequence:
         self.kinds = []
         self.reads = []
 
-    def idle(self):
+    def idle(self, data=0):
         self.kinds.append(["idle", 0])
-        self.cycles.append({"EN": 0, "WE": 0, "A": 0, "D": 0})
+        self.cycles.append({"EN": 0, "WE": 0, "A": 0, "D": data})
 
     def write(self, address, data):
         self.kinds.append(["write", address])
@@ -111,56 +111,53 @@ def one_hot(word, inverse=False):
 
 
 def array_sequence():
-    """One-hot words on row 6 and their inverse on row 9, each written over its complement and read back, then a
-    write, write, read on row 10.
+    """One-hot words written over their complements on row 6 and read back, then the inverse one-hot words of row 9,
+    which the cells hold from the start.
 
-    Every cell of both rows flips and every column reads a 0 in one row and a 1 in the other. The four words of a
-    row differ from each other, and across them each data bit is set (row 6) or clear (row 9) in one word alone,
-    so crossed data bits or a stuck mux select show. Rows 6 and 9 give both predecoders unequal codes; the access bench reads the first and last rows."""
-    rows = {6: False, 9: True}
+    Every cell of row 6 flips, and each group's write driver writes a 1 into one word and a 0 into the other three.
+    Every column reads a 1 in one of the two rows and a 0 in the other. Across the four words of a row each data
+    bit is set (row 6) or clear (row 9) in one word alone, so crossed data bits or a stuck mux select show. The
+    writes to the four words of row 6 run back to back and the first read follows the last write in the same row,
+    so a column select that lingers from one write puts the next word's data into it. Rows 6 and 9 give both
+    predecoders unequal codes. Writes of both values into every cell of a column come from the pattern bench of the
+    drawn column at every corner, and the access bench reads the first and last rows."""
     contents = {row * WORDS + word: checkerboard(row, word, inverse=True) for row in range(ROWS) for word in range(WORDS)}
-    for row, inverse in rows.items():
-        for word in range(WORDS):
-            contents[row * WORDS + word] = one_hot(word, not inverse)
+    for word in range(WORDS):
+        contents[6 * WORDS + word] = one_hot(word, inverse=True)
+        contents[9 * WORDS + word] = one_hot(word, inverse=True)
     sequence = Sequence(contents)
     start = dict(sequence.contents)
     sequence.idle()
 
-    # write the one-hot words over their complements, which flips every cell of both rows, and read them back
-    for row, inverse in rows.items():
-        for word in range(WORDS):
-            sequence.write(row * WORDS + word, one_hot(word, inverse))
-    for row in rows:
+    # write the one-hot words of row 6 over their complements, then read both rows
+    for word in range(WORDS):
+        sequence.write(6 * WORDS + word, one_hot(word))
+    for row in (6, 9):
         for word in range(WORDS):
             sequence.read(row * WORDS + word)
-
-    # Write two words of one row with opposite data, then read the first. A column select that
-    # lingers from the first write would put the second word's data into it as well.
-    sequence.write(10 * WORDS + 1, 0b1010)
-    sequence.write(10 * WORDS + 2, 0b0101)
-    sequence.read(10 * WORDS + 1)
     sequence.idle()
     return sequence, start
 
 
 def access_sequence():
-    """Reads that flip every Q bit where the data allows, in the first and last rows.
+    """A write and reads that flip every Q bit both ways, in the first and last rows.
 
-    Each write comes between cycles whose addresses differ from its own in one bit, so that a late
-    address or a short hold can write only that pair of words, and both words are read back afterwards
-    with data that such a write would change."""
+    The write of word 1 comes between cycles at address 0, one bit away, so that a late address or a short hold
+    can write only that pair of words, and both are read back next. It writes 1010 over 0101 after an idle cycle
+    that carries 0101 on the data pins, so that every data pin and every cell of the word changes. The first five
+    cycles hold the write and both reads back, and the pin-hold and mismatch rows run only those (.param cycles)."""
     contents = {address: checkerboard(address // WORDS, address % WORDS) for address in range(ROWS * WORDS)}
     contents[0] = 0b1111
+    contents[1] = 0b0101
     contents[15 * WORDS + 3] = 0b0000
     start = dict(contents)
     sequence = Sequence(contents)
-    sequence.idle()
-    sequence.write(1, 0b0101)
+    sequence.idle(data=0b0101)
+    sequence.write(1, 0b1010)
     sequence.read(0)
+    sequence.read(1)
     sequence.read(15 * WORDS + 3)
-    sequence.write(15 * WORDS + 2, 0b1010)
-    for address in (15 * WORDS + 3, 1, 15 * WORDS + 2):
-        sequence.read(address)
+    sequence.read(0)
     sequence.idle()
     return sequence, start
 
@@ -232,10 +229,17 @@ def idle_hold_latch(instances):
     return lines
 
 
-def write_bench(name, sequence, start, extra=(), stopped_after=None, oe=1, instances=("xdut",), hold_idle=True, launch=LAUNCH):
+def write_bench(name, sequence, start, extra=(), stopped_after=None, oe=1, instances=("xdut",), hold_idle=True, launch=LAUNCH,
+                prefix=False):
+    """Stimulus and expected data of one bench. With prefix, the run stops after the first `cycles` cycles, a
+    parameter that a row may set, and the readout compares the reads sampled by then."""
     folder = ROOT / "tests" / "cases"
-    lines = [f"* {name} bench stimulus", "* Generated by benches/stimulus.py; edit the generator, not this file.",
-             f".param stop_time={{{len(sequence.cycles)}*tclk+0.5*tclk}}"]
+    lines = [f"* {name} bench stimulus", "* Generated by benches/stimulus.py; edit the generator, not this file."]
+    if prefix:
+        lines += [f".param cycles={len(sequence.cycles)}", ".param stop_time={cycles*tclk+0.5*tclk}",
+                  ".meas tran cycles_run param='cycles'"]
+    else:
+        lines += [f".param stop_time={{{len(sequence.cycles)}*tclk+0.5*tclk}}"]
     lines += sources(sequence, stopped_after, oe, launch) + initial_states(start, instances) + list(extra)
     if hold_idle:
         lines += idle_hold_latch(instances)
@@ -263,7 +267,7 @@ def main():
     args = parser.parse_args()
     sequence, start = array_sequence()
     write_bench("array", sequence, start, storage_measures(sequence))
-    write_bench("access", *access_sequence(), launch="launch")
+    write_bench("access", *access_sequence(), launch="launch", prefix=True)
     write_bench("energy", *energy_sequence(), instances=("xsplit",))
     sequence, start, latches = leakage_sequence(args.seed)
     latches["seed"] = args.seed

@@ -140,7 +140,7 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
         waves[f"mxb{group}"] = step_wave(times, [1.9e-6], 1, VDD)
         waves[f"ql{group}"] = step_wave(times, [2.08e-6], 0, VDD)
     write_waves(tmp_path / "access_waves.txt", waves)
-    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
+    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\ncycles_run = 3\n")
     expected = {"cycles": 3, "kinds": [["idle", 0], ["read", 0], ["idle", 0]], "final": {},
                 "reads": [{"cycle": 1, "address": 0, "data": 15, "sample_tclk": 3}]}
     (tmp_path / "expected.json").write_text(json.dumps(expected))
@@ -154,6 +154,7 @@ def test_access_time_is_from_falling_clock_to_q(tmp_path, monkeypatch):
     # SELB0 is low from the start, so the selects are settled at the rising edge of 1.5005 us
     assert figures["select_margin_ns"] == pytest.approx(510, abs=0.01)
     assert figures["recovery_ns"] == pytest.approx(500, abs=0.01)
+    assert figures["reads"] == 1
 
 
 def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
@@ -164,7 +165,7 @@ def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
         waves[f"q{bit}"] = [0.0] * len(times)
     waves["sae"] = step_wave(times, [2.01e-6, 2.2e-6], 0, VDD)
     write_waves(tmp_path / "access_waves.txt", waves)
-    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
+    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\ncycles_run = 3\n")
     expected = {"cycles": 3, "kinds": [], "final": {}, "reads": [{"cycle": 1, "address": 0, "data": 15, "sample_tclk": 3}]}
     (tmp_path / "expected.json").write_text(json.dumps(expected))
     monkeypatch.setenv("KUNZITE_EXPECTED", str(tmp_path / "expected.json"))
@@ -172,6 +173,33 @@ def test_q_that_never_moves_is_an_error_not_a_fast_read(tmp_path, monkeypatch):
     assert figures["errors"] == 4
     # the window runs from the falling edge at 2 us to the sample at 3 us
     assert figures["access_ns"] == pytest.approx(1000, abs=1.5)
+
+
+def prefix_reads():
+    return {"cycles": 7, "reads": [{"cycle": 2, "address": 0, "data": 15, "sample_tclk": 4},
+                                   {"cycle": 3, "address": 1, "data": 10, "sample_tclk": 5},
+                                   {"cycle": 4, "address": 63, "data": 0, "sample_tclk": 6},
+                                   {"cycle": 5, "address": 0, "data": 15, "sample_tclk": 7}]}
+
+
+def test_a_shorter_run_compares_the_reads_sampled_within_it():
+    assert [read["address"] for read in readout.sampled_within(prefix_reads(), 5)["reads"]] == [0, 1]
+    assert [read["address"] for read in readout.sampled_within(prefix_reads(), 6)["reads"]] == [0, 1, 63]
+    assert len(readout.sampled_within(prefix_reads(), 7)["reads"]) == 4
+
+
+@pytest.mark.parametrize("cycles", [3, 0, 8, 5.5, -1])
+def test_a_run_with_no_read_or_more_cycles_than_the_sequence_fails(cycles):
+    with pytest.raises(readout.ReadoutError):
+        readout.sampled_within(prefix_reads(), cycles)
+
+
+def test_access_readout_needs_the_cycles_run(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("tclk_s = 1e-06\nvdd_v = 0.5\nvddh_v = 1.2\n")
+    (tmp_path / "expected.json").write_text(json.dumps(dict(prefix_reads(), kinds=[], final={})))
+    monkeypatch.setenv("KUNZITE_EXPECTED", str(tmp_path / "expected.json"))
+    with pytest.raises(readout.ReadoutError):
+        readout.access_figures(tmp_path)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
