@@ -29,11 +29,14 @@ class Sequence:
         self.initial = dict(self.contents)
         self.cycles = []
         self.reads = []
+        self.flips = []
 
     def idle(self):
         self.cycles.append({"kind": "idle", "row": None, "data": 0, "select": 0})
 
     def write(self, row, data, select=1):
+        if select and self.contents[row] != data:
+            self.flips.append((len(self.cycles), row, data))
         self.cycles.append({"kind": "write", "row": row, "data": data, "select": select})
         if select:
             self.contents[row] = data
@@ -135,14 +138,21 @@ def write_stimulus(sequence, tclk=1e-6):
     read_cycles = " ".join(str(cycle) for cycle, _ in sequence.reads)
     read_values = " ".join(str(value) for _, value in sequence.reads)
     final_values = " ".join(str(sequence.contents[row]) for row in range(ROWS))
+    write_cycles = " ".join(str(cycle) for cycle, _, _ in sequence.flips)
+    write_rows = " ".join(str(row) for _, row, _ in sequence.flips)
+    write_values = " ".join(str(value) for _, _, value in sequence.flips)
     lines += [".control",
               f"compose read_cycle values {read_cycles}",
               f"compose read_value values {read_values}",
               f"compose final_value values {final_values}",
+              f"compose write_cycle values {write_cycles}",
+              f"compose write_row values {write_rows}",
+              f"compose write_value values {write_values}",
               ".endc", ""]
 
     OUTPUT.write_text("\n".join(lines))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(sequence.cycles)} cycles, {len(sequence.reads)} reads")
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(sequence.cycles)} cycles, {len(sequence.reads)} reads, "
+          f"{len(sequence.flips)} writes that flip a cell")
 
 
 if __name__ == "__main__":

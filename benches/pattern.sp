@@ -139,9 +139,16 @@ xothers_sae_wiring sae vss cparasitic c=10.4f $ wiring, 3 columns' SAE straps of
 xothers_sae_gates sae vss cparasitic c=1.7f $ 3 sense footers of 0.57 fF
 xothers_rden_wiring rden vss cparasitic c=12.5f $ wiring, 3 columns' RDEN straps of 4.17 fF
 xothers_rden_gates rden vss cparasitic c=4.7f $ 3 VGND legs of 1.58 fF
+* The group's write bitlines join the three other columns of the group at their feet. Each of
+* those columns adds its extracted bitline wiring and the drains of its 16 row devices, whose charge
+* from 0 to VDD was taken in ngspice at ff_hot with gate and source at 0 V.
+xothers_wbl_wiring wbl vss cparasitic c=41f $ wiring, 3 columns of 13.6 fF
+xothers_wbl_drains wbl vss cparasitic c=15f $ 48 row-device drains (0.3/0.25) of 0.31 fF
+xothers_wblb_wiring wblb vss cparasitic c=41f $ as xothers_wbl_wiring
+xothers_wblb_drains wblb vss cparasitic c=15f $ as xothers_wbl_drains
 
 .tran 5n {stop_time}
-.save v(sae) v(rbl) v(rblb)
+.save v(sae) v(rbl) v(rblb) v(wbl) v(wblb) v(wwl0) v(wwl6) v(wwl9) v(wwl15)
 + v(xcolumn.q0) v(xcolumn.q1) v(xcolumn.q2) v(xcolumn.q3) v(xcolumn.q4) v(xcolumn.q5) v(xcolumn.q6) v(xcolumn.q7)
 + v(xcolumn.q8) v(xcolumn.q9) v(xcolumn.q10) v(xcolumn.q11) v(xcolumn.q12) v(xcolumn.q13) v(xcolumn.q14) v(xcolumn.q15)
 + v(xcolumn.qb0) v(xcolumn.qb1) v(xcolumn.qb2) v(xcolumn.qb3) v(xcolumn.qb4) v(xcolumn.qb5) v(xcolumn.qb6) v(xcolumn.qb7)
@@ -216,6 +223,149 @@ let held = vecmin(at_end * (2 * final_value[14] - 1) * (v(xcolumn.q14) - v(xcolu
 let disturbed = disturbed + (held lt half)
 let held = vecmin(at_end * (2 * final_value[15] - 1) * (v(xcolumn.q15) - v(xcolumn.qb15)) + (1 - at_end) * supply)
 let disturbed = disturbed + (held lt half)
+
+* slowest write: WWL rising through half VDD until both storage nodes are past half VDD
+* A write is done once its rising storage node is above half VDD and its falling one below. Q and QB
+* cross earlier, while the undriven bitline still holds the rising node low through the write
+* stack, so their crossing alone would hide the lift of that bitline. A write that cannot be timed
+* (no WWL pulse, a cell that already held the new data, or a pair not done for good by the next
+* rising edge) counts as failed and sets both figures a full period on the failing side.
+let index = vector(length(time))
+let last = length(time) - 1
+let slowest = 0
+let tightest = 1e9 * period
+let measured_writes = 0
+let failed_writes = 0
+let k = 0
+while k < length(write_cycle)
+  * pick this write by position, because a list of one is a scalar that cannot be indexed
+  let position = vector(length(write_cycle)) eq k
+  let this_cycle = vecmax(position * write_cycle)
+  let this_row = vecmax(position * write_row)
+  let this_value = vecmax(position * write_value)
+  let cycle_start = this_cycle * period
+  let rising_edge = cycle_start + period / 2
+  let next_rise = cycle_start + 1.5 * period
+
+  * pick the row's word line and storage pair
+  let wordline = 0 * time
+  let stored = 0 * time
+  let sum = 0 * time
+  if this_row eq 0
+    let wordline = v(wwl0)
+    let stored = v(xcolumn.q0) - v(xcolumn.qb0)
+    let sum = v(xcolumn.q0) + v(xcolumn.qb0)
+  end
+  if this_row eq 6
+    let wordline = v(wwl6)
+    let stored = v(xcolumn.q6) - v(xcolumn.qb6)
+    let sum = v(xcolumn.q6) + v(xcolumn.qb6)
+  end
+  if this_row eq 9
+    let wordline = v(wwl9)
+    let stored = v(xcolumn.q9) - v(xcolumn.qb9)
+    let sum = v(xcolumn.q9) + v(xcolumn.qb9)
+  end
+  if this_row eq 15
+    let wordline = v(wwl15)
+    let stored = v(xcolumn.q15) - v(xcolumn.qb15)
+    let sum = v(xcolumn.q15) + v(xcolumn.qb15)
+  end
+  let flip = (2 * this_value - 1) * stored
+  let done = (flip - abs(sum - supply)) / 2
+
+  * bitline levels as the cycle rises
+  let at_rise = vecmax((time lt rising_edge) * index)
+  let bitline = v(wbl)
+  let wbl_start = bitline[at_rise]
+  let bitline = v(wblb)
+  let wblb_start = bitline[at_rise]
+
+  * rise of the undriven bitline through half VDD, a full period when it never rises
+  let undriven = this_value * v(wbl) + (1 - this_value) * v(wblb)
+  let lifted = (time gt rising_edge) * (time lt next_rise) * (undriven gt half)
+  let lift_index = vecmin(lifted * index + (1 - lifted) * length(time))
+  let lift_ns = 1e9 * period
+  if lift_index le last
+    let lift_ns = 1e9 * (time[lift_index] - rising_edge)
+  end
+
+  * word-line pulse inside this write's cycle
+  let raised = (time gt cycle_start) * (time lt next_rise) * (wordline gt half)
+  let on_index = vecmin(raised * index + (1 - raised) * length(time))
+  let off_index = vecmax(raised * index)
+  let timed = 1
+  if on_index > last
+    let timed = 0
+  else
+    if off_index ge last
+      let timed = 0
+    else
+      if wordline[off_index + 1] gt half
+        let timed = 0
+      end
+    end
+  end
+
+  * last point before the write is done
+  if timed > 0
+    if done[on_index] gt 0
+      let timed = 0
+    else
+      let held = (index ge on_index) * (time lt next_rise) * (done le 0)
+      let old_index = vecmax(held * index)
+      if old_index ge last
+        let timed = 0
+      else
+        if time[old_index + 1] ge next_rise
+          let timed = 0
+        end
+      end
+    end
+  end
+
+  * interpolated crossings
+  if timed > 0
+    let before = wordline[on_index - 1]
+    let share = (half - before) / (wordline[on_index] - before)
+    if share < 0
+      let share = 0
+    end
+    let wwl_on = time[on_index - 1] + share * (time[on_index] - time[on_index - 1])
+    let share = (wordline[off_index] - half) / (wordline[off_index] - wordline[off_index + 1])
+    let wwl_off = time[off_index] + share * (time[off_index + 1] - time[off_index])
+    let share = -done[old_index] / (done[old_index + 1] - done[old_index])
+    let crossing = time[old_index] + share * (time[old_index + 1] - time[old_index])
+    let this_write = 1e9 * (crossing - wwl_on)
+    let this_margin = 1e9 * (wwl_off - crossing)
+    let measured_writes = measured_writes + 1
+  else
+    let this_write = 1e9 * period
+    let this_margin = -1e9 * period
+    let failed_writes = failed_writes + 1
+  end
+  echo "write in cycle $&this_cycle, row $&this_row: WBL $&wbl_start V, WBLB $&wblb_start V at the rising edge, undriven side at half VDD after $&lift_ns ns, $&this_write ns to complete, $&this_margin ns before WWL falls"
+
+  * worst over the writes
+  if this_write > slowest
+    let slowest = this_write
+  end
+  if this_margin < tightest
+    let tightest = this_margin
+  end
+  let k = k + 1
+end
+
+* report the worst only when every listed write went through the loop
+let write_ns = 1e9 * period
+let write_margin_ns = -1e9 * period
+if measured_writes + failed_writes > 0
+  if measured_writes + failed_writes eq length(write_cycle)
+    let write_ns = slowest
+    let write_margin_ns = tightest
+  end
+end
+print failed_writes write_ns write_margin_ns
 
 let errors = read_errors + disturbed
 print read_errors disturbed errors
