@@ -103,7 +103,7 @@ def main():
         folder = Path(args.shortest_access)
         measures = readout.read_measures(folder / "run.log")
         waves = readout.read_waves(folder / "access_waves.txt")
-        reads = readout.load_expected("access")["reads"]
+        reads = readout.sampled_within(readout.load_expected("access"), readout.need(measures, "cycles_run"))["reads"]
         tclk, vddh = readout.need(measures, "tclk_s"), readout.need(measures, "vddh_v")
         print(f"shortest_access_ns = {shortest_access(waves, reads, tclk, vddh) * 1e9:.1f}")
         return

@@ -65,9 +65,17 @@ An access takes one clock cycle. The macro captures EN, WE, A and D for cycle `k
 | Q sampled | at the falling edge at `(k + 2) tclk` | |
 | Q hold after the falling edge (shortest access time) | 6.8 ns | ff_hot, see below |
 
-The rows pin_setup and pin_hold run the access bench's sequence with every input launched 200 ns before the rising edge at ss_cold, where the address path is slowest, and changed 200 ns after it at ss_cold, where the input latches close latest, and at ff_hot, where the pin path is fastest. Every write in that sequence sits between cycles whose address differs from its own in one bit, and every word that a late or an early address could write is read back afterwards. Both read without a wrong bit (results table below). With 200 ns of setup at ss_cold, a row that rises settles up to about 46 ns after the rising edge, and its word line then rises about 25 ns later than with a launch at the falling edge. The access time does not change, and the high-sigma read of the results table uses that later word line. A row that falls, the one that a late address could write, settles about 110 ns before the write enable rises. Setup and hold were not run at the other corners.
+The row pin_setup runs the access bench's sequence with every input launched 200 ns before the rising edge at ss_cold, where the address path is slowest. The row pin_hold runs its first five cycles, which hold its write and both reads back, with every input changed 200 ns after the rising edge at ss_cold, where the input latches close latest, and at ff_hot, where the pin path is fastest. The write sits between cycles whose address differs from its own in one bit, every data pin and every cell of the written word change, and both words that a late or an early address could write are read back next. Both rows read without a wrong bit (results table below). Outside CI, the whole sequence read without a wrong bit at all five corners both with 200 ns of setup and with 200 ns of hold (`signoff sim signoff/kunzite.toml access --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --at cycles=7`, on the files of commit 9d8f38b). With 200 ns of setup at ss_cold, a row that rises settles up to about 46 ns after the rising edge, and its word line then rises about 25 ns later than with a launch at the falling edge. The access time does not change, and the high-sigma read of the results table uses that later word line. A row that falls, the one that a late address could write, settles about 110 ns before the write enable rises.
 
-The worst access time that was measured is in the results table below. Note that a read in cycle `k + 1` moves Q one access time after the falling edge at `(k + 2) tclk`, the same edge at which you sample the read of cycle `k`. The hold time of your sampling register, with its clock skew to the macro's CLK, must therefore be shorter than the shortest access time. At ff_hot the first Q bit crossed half of VDDH 6.8 ns after the falling edge, and the slowest 6.96 ns after it, in `signoff sim signoff/kunzite.toml access --corner ff_hot --samples 0` on the working tree at commit 60724c4 (five reads, the figure taken by `python3 scripts/datasheet.py --shortest-access` from the run folder). The shortest access time at the other corners was not measured.
+The worst access time that was measured is in the results table below. Note that a read in cycle `k + 1` moves Q one access time after the falling edge at `(k + 2) tclk`, the same edge at which you sample the read of cycle `k`. The hold time of your sampling register, with its clock skew to the macro's CLK, must therefore be shorter than the shortest access time. The earliest Q bit crossed half of VDDH after the falling edge as follows, in the same runs with the whole sequence and the pins launched 200 ns before the rising edge (four reads a corner, taken by `python3 scripts/datasheet.py --shortest-access` from each run folder).
+
+| corner | shortest access (ns) |
+|---|---|
+| ff_hot | 6.8 |
+| tt | 18.7 |
+| fs_hot | 24.0 |
+| sf_cold | 49.0 |
+| ss_cold | 132.4 |
 
 ## Operating conditions
 
