@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Model bench: block runs, the fitted real-number model in Icarus, and a short read of the whole macro."""
+"""Model bench: block runs of each read step, the fitted real-number model in Icarus, and a short read of the whole macro."""
 
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -26,10 +27,15 @@ VT_TEMPCO = -0.8e-3
 TRIP_TEMPCO = 0.0
 SUPPLY_STEP = 0.05
 TEST_CURRENT = 500e-9
+# Swing, as a share of VDD, that the column deck develops before SAEW
+DEVELOP_SWING = 0.2
 ROWS = 16
 READ_ADDRESSES = (0, 15 * stimulus.WORDS)
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ICARUS_TIMEOUT = 120
+
+
+STEPS = ["WORDLINE", "SAE", "SENSE", "MUX", "LATCH", "OPEN", "SHIFT", "PRECHARGE"]
 
 
 class BenchError(Exception):
@@ -66,6 +72,35 @@ def fit_read_stack(supplies, currents, temp):
     slope = 1 / (gain * ut)
     vt = mean_v - mean_y / gain
     return vt, slope
+
+
+def step_delay(delay, slope, vdd, temp, v_fit, t_fit, vt):
+    """A step's delay at vdd and temp from its delay at the fit point, as C V / I with the step's own slope."""
+    def current(supply, celsius):
+        ut = thermal_voltage(celsius)
+        return math.exp((supply - vt - VT_TEMPCO * (celsius - t_fit)) / (slope * ut)) * (1 - math.exp(-supply / ut))
+    return delay * (vdd / v_fit) * current(v_fit, t_fit) / current(vdd, temp)
+
+
+def fit_step(supplies, delays, temp):
+    """(delay at the middle supply, n) of a step whose delay goes as V / (exp(V / (n UT)) (1 - exp(-V / UT))).
+
+    n is the least-squares slope in log delay. The delay is the one run at the middle supply, since the
+    law bends away from the runs at the outer supplies at the cold corners.
+    """
+    if len(supplies) != len(delays) or len(supplies) < 2 or len(set(supplies)) != len(supplies):
+        raise BenchError("a step fit needs at least two distinct supplies, each with its delay")
+    if any(not math.isfinite(value) or value <= 0 for value in delays):
+        raise BenchError(f"a step's delays must be positive: {delays}")
+    ut = thermal_voltage(temp)
+    points = [(vdd, math.log(delay / vdd) + math.log(1 - math.exp(-vdd / ut))) for vdd, delay in zip(supplies, delays)]
+    mean_v = sum(v for v, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    gain = sum((v - mean_v) * (y - mean_y) for v, y in points) / sum((v - mean_v) ** 2 for v, _ in points)
+    if gain >= 0:
+        raise BenchError(f"a step's delay does not fall as the supply rises: {delays}")
+    middle = sorted(supplies)[len(supplies) // 2]
+    return delays[supplies.index(middle)], -1 / (gain * ut)
 
 
 def fit_line(supplies, levels):
@@ -234,7 +269,7 @@ def capacitance_deck(setting):
     lines += column_instance("load", "vdd", "vdd", "vdd", "0", "rbl", "rblb", "pre_b", "0", "0", {}, {})
     lines += ["xmux rbl rblb vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd out outb vdd 0 column_mux"]
     lines += cell_states("load", [index % 2 for index in range(ROWS)], "vdd")
-    lines += [".tran 0.1n 300n uic",
+    lines += [".tran 1n 300n uic",
               ".meas tran start when v(rbl)='0.9*vdd' fall=1 td=150n",
               ".meas tran stop when v(rbl)='0.5*vdd' fall=1 td=150n",
               ".meas tran span_v param='0.4*vdd'",
@@ -275,87 +310,231 @@ def read_list(sequence):
     return [(read["cycle"], read["address"] // stimulus.WORDS, read["data"]) for read in sequence.reads]
 
 
-def path_deck(setting):
-    """One column of word 0 with the control, the decoder, its line drivers and its output path.
+def supply_levels(index):
+    return f"{{supply{index}}}"
 
-    The other 15 columns, three output latches and their mux inputs are lumped gate loads of the same
-    device kinds, sized as the control bench's loads, with the drawn straps that they would add.
-    """
-    sequence, contents = read_sequence()
-    lines = preamble("* Model bench: falling-edge path", setting) + [f".include {ROOT / 'cells' / 'wire_loads.sp'}"]
-    lines += [".param tclk=1u", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}"]
-    lines += stimulus.sources(sequence)
-    lines += [
-        "* control and decode",
-        "xctl clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 done0 done0 done0 done0 col0 col1 col2 col3 al0 al1 al2 al3 al4 al5",
-        "+ dl0 dl1 dl2 dl3 selb0 selb1 selb2 selb3 rden wren sae saew0 saew1 saew2 saew3 pre_b vdd 0 control",
-        "xdec al0 al1 al2 al3 al4 al5 row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15",
-        "+ col0 col1 col2 col3 vdd 0 decoder",
-        "xwper al0 al1 al2 al3 al4 al5 dl0 dl1 dl2 dl3 selb0 selb1 selb2 selb3 wren sae 0 periphery_wires",
-        "* lines of the two rows read, and the word's VGND enable, write select and write driver",
-        "xrwl0 rwl0 row0 rden vdd 0 wordline_driver",
-        "xwwl0 wwl0 row0 wren vdd 0 wordline_driver",
-        "xrwl15 rwl15 row15 rden vdd 0 wordline_driver",
-        "xwwl15 wwl15 row15 wren vdd 0 wordline_driver",
-        "xwrow0 rwl0 wwl0 0 row_wires",
-        "xwrow15 rwl15 wwl15 0 row_wires",
-        "xven0 ven0 col0 rden vdd 0 wordline_driver",
-        "xwcs0 wcs0 col0 wren vdd 0 column_select_driver",
-        "xwwcs0 wcs0 0 select_wires",
-        "xwd0 wbl0 wblb0 dl0 wren vdd 0 write_driver",
-        "xwgrp0 wbl0 wblb0 0 group_wires",
-        "xwword0 saew0 ven0 0 word_phase_wires",
-        "xwglb pre_b 0 phase_wires",
-    ]
-    lines += column_instance("col0", "vdd", "wbl0", "wblb0", "wcs0", "rbl0", "rblb0", "pre_b", "saew0", "ven0",
-                             {0: "rwl0", 15: "rwl15"}, {0: "wwl0", 15: "wwl15"})
-    lines += [
-        "* output path of bit 0",
-        "xmux0 rbl0 rblb0 vdd vdd vdd vdd vdd vdd selb0 selb1 selb2 selb3 mx0 mxb0 vdd 0 column_mux",
-        "xol0 mx0 mxb0 sae ql0 done0 vdd 0 output_latch",
-        "xls0 ql0 oe q0 vdd vddh 0 level_shifter",
-        "cq0 q0 0 10f",
-        "* 15 columns on each read word line: 30 read gates and their drawn straps",
-        "xlrwl0 0 rwl0 0 0 sg13_lv_nmos w=12u l=0.18u",
-        "clrwl0 rwl0 0 30f",
-        "xlrwl15 0 rwl15 0 0 sg13_lv_nmos w=12u l=0.18u",
-        "clrwl15 rwl15 0 30f",
-        "* three more VGND legs and sense footers of word 0, with their straps",
-        "xlven0n 0 ven0 0 0 sg13_lv_nmos w=1.2u l=0.25u",
-        "xlven0p vdd ven0 vdd vdd sg13_lv_pmos w=0.9u l=0.25u",
-        "clven0 ven0 0 12.5f",
-        "xlsaew0 0 saew0 0 0 sg13_lv_nmos w=0.9u l=0.18u",
-        "clsaew0 saew0 0 10.4f",
-        "* the other words' sense footers, as the control bench loads them",
-        "xlsaew1 0 saew1 0 0 sg13_lv_nmos w=1.2u l=0.18u",
-        "clsaew1 saew1 0 28f",
-        "xlsaew2 0 saew2 0 0 sg13_lv_nmos w=1.2u l=0.18u",
-        "clsaew2 saew2 0 28f",
-        "xlsaew3 0 saew3 0 0 sg13_lv_nmos w=1.2u l=0.18u",
-        "clsaew3 saew3 0 28f",
-        "* 15 more precharge blocks and their straps",
-        "xlpre vdd pre_b vdd vdd sg13_lv_pmos w=37.5u l=0.25u",
-        "clpre pre_b 0 54.5f",
-        "* three more output latches on SAE",
-        "xlsaen 0 sae 0 0 sg13_lv_nmos w=1.8u l=0.18u",
-        "xlsaep vdd sae vdd vdd sg13_lv_pmos w=1.8u l=0.35u",
-        "* 17 more line drivers on RDEN",
-        "xlrdn 0 rden 0 0 sg13_lv_nmos w=6.8u l=0.18u",
-        "xlrdp vdd rden vdd vdd sg13_lv_pmos w=17u l=0.35u",
-        "* write enable and data loads as in the control bench",
-        "xlwr1 0 wren 0 0 sg13_lv_nmos w=10.4u l=0.18u",
-        "xlwr2 vdd wren vdd vdd sg13_lv_pmos w=24u l=0.35u",
-        "xlwr6 0 wren 0 0 sg13_lv_nmos w=48u l=0.25u",
-        "* three more column muxes on each select",
-    ]
-    for line in range(stimulus.WORDS):
-        lines += [f"xlsb{line}n 0 selb{line} 0 0 sg13_lv_nmos w=4.44u l=0.13u",
-                  f"xlsb{line}p vdd selb{line} vdd vdd sg13_lv_pmos w=6.72u l=0.13u"]
-    states = [(contents[row * stimulus.WORDS] >> 0) & 1 for row in range(ROWS)]
-    lines += cell_states("col0", states, "vdd")
-    lines += [".ic v(xctl.rdh)=0 v(xctl.rdhb)={vdd}"]
-    lines += read_deck_tail(sequence, ["q0", "clk", "sae", "rbl0", "rblb0", "rwl0", "rwl15"], "path")
-    return "\n".join(lines) + "\n", sequence
+
+def pwl(name, node, events, level):
+    """A PWL source through (time in ns, high) events with 1 ns edges, starting low."""
+    points = ["0 0"]
+    state = False
+    for moment, high in events:
+        if high == state:
+            continue
+        points += [f"{moment}n {level if state else 0}", f"{moment + 1}n {level if high else 0}"]
+        state = high
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def control_loads(index):
+    """The control bench's lumped loads on one copy's outputs, renamed onto that copy's nets."""
+    text = (ROOT / "benches" / "control.sp").read_text()
+    section = text[text.index("* Load each output"):text.index(".control")]
+    lines = []
+    for line in section.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].lower() not in "xc":
+            continue
+        nodes = 4 if fields[0][0].lower() == "x" else 2
+        renamed = [f"{fields[0]}_{index}"]
+        for node in fields[1:1 + nodes]:
+            renamed.append("0" if node == "0" else f"s{index}" if node == "VDD" else f"{node.lower()}_{index}")
+        lines.append(" ".join(renamed + fields[1 + nodes:]))
+    if not lines:
+        raise BenchError("the control bench holds no loads to copy")
+    return lines
+
+
+def control_deck(setting):
+    """The control of a read at three supplies: RWL after the rising edge, SAE after the falling edge, and
+    PRE_B after the last DONE, with the control bench's loads and the row's read gates on RWL."""
+    lines = preamble("* Model bench: control of a read", setting) + supplies_lines()
+    lines += ["vvddh vddh 0 {vddh}",
+              pwl("vclk", "clk_src", [(500, True), (1000, False)], "{vddh}"),
+              pwl("ven", "en_src", [(50, True)], "{vddh}")]
+    for index in (1, 2, 3):
+        supply, n = f"s{index}", index
+        lows = " ".join([f"low_{n}"] * 11)
+        lines += [
+            f"* copy {n}",
+            f"xbclk_{n} clk_{n} clk_src vddh 0 sg13g2_buf_1",
+            f"xben_{n} en_{n} en_src vddh 0 sg13g2_buf_1",
+            f"xblow_{n} low_{n} 0 vddh 0 sg13g2_buf_1",
+            f"xbsel_{n} sel_{n} {supply} {supply} 0 sg13g2_buf_1",
+            f"xbidle_{n} idle_{n} 0 {supply} 0 sg13g2_buf_1",
+            f"xctl_{n} clk_{n} en_{n} {lows} done0_{n} done1_{n} done2_{n} done3_{n} sel_{n} idle_{n} idle_{n} idle_{n}",
+            f"+ al0_{n} al1_{n} al2_{n} al3_{n} al4_{n} al5_{n} dl0_{n} dl1_{n} dl2_{n} dl3_{n} selb0_{n} selb1_{n} selb2_{n} selb3_{n}",
+            f"+ rden_{n} wren_{n} sae_{n} saew0_{n} saew1_{n} saew2_{n} saew3_{n} pre_b_{n} {supply} 0 control",
+            f"xdone0_{n} done0_{n} sae_{n} {supply} 0 sg13g2_buf_1",
+            f"xdone1_{n} done1_{n} sae_{n} {supply} 0 sg13g2_buf_1",
+            f"xdone2_{n} done2_{n} sae_{n} {supply} 0 sg13g2_buf_1",
+            f"xdone3a_{n} done3a_{n} sae_{n} {supply} 0 sg13g2_buf_1",
+            f"xdone3_{n} done3_{n} done3a_{n} {supply} 0 sg13g2_buf_1",
+            f"xrwl_{n} rwl_{n} sel_{n} rden_{n} {supply} 0 wordline_driver",
+            f"xlrwl_{n} 0 rwl_{n} 0 0 sg13_lv_nmos w=12.8u l=0.18u $ read gates of 16 columns",
+            f"clrwl_{n} rwl_{n} 0 33f $ their drawn straps and the row wire",
+        ]
+        lines += control_loads(n)
+        lines += [f".ic v(xctl_{n}.rdh)=0 v(xctl_{n}.rdhb)={{supply{n}}}"]
+    # Run 4 us past the falling edge with CLK held low, so that a slow SAE and completion at the lowest
+    # supply of ss_cold still give figures.
+    lines += [".option trtol=20", ".tran 10n 5000n uic"]
+    for n in (1, 2, 3):
+        half = f"'supply{n}/2'"
+        lines += [f".meas tran supply{n}_v param='supply{n}'",
+                  f".meas tran wordline{n} trig v(clk_{n}) val='vddh/2' rise=1 td=400n targ v(rwl_{n}) val={half} rise=1 td=400n",
+                  f".meas tran sae{n} trig v(clk_{n}) val='vddh/2' fall=1 td=900n targ v(sae_{n}) val={half} rise=1 td=900n",
+                  f".meas tran saew{n} trig v(clk_{n}) val='vddh/2' fall=1 td=900n targ v(saew0_{n}) val={half} rise=1 td=900n",
+                  f".meas tran release{n} trig v(done3_{n}) val={half} rise=1 td=900n targ v(pre_b_{n}) val={half} fall=1 td=900n"]
+    lines += [".end"]
+    return "\n".join(lines) + "\n"
+
+
+PRECHARGE_OFF = 100
+SENSE_START = 400
+SENSE_HOLD = 600
+PRECHARGE_AFTER = 650
+RECOVERY_WINDOW = 300
+
+
+def sense_times(develop):
+    """(SAEW rise, PRE_B fall) in ns for each copy's develop time in ns."""
+    return [(round(SENSE_START + time, 1), round(SENSE_START + time + PRECHARGE_AFTER, 1)) for time in develop]
+
+
+def column_deck(setting, develop):
+    """A column at three supplies reading row 0 against 15 opposite cells into its column mux. PRE_B rises
+    first, RWL and the VGND enable rise next and fall as SAEW rises after the develop time of each copy, and
+    PRE_B falls after SAEW, so that the run shows the sense amplifier completing the swing from a part swing
+    and the bitline's recovery."""
+    lines = preamble("* Model bench: column sensing and recovery", setting) + supplies_lines()
+    saved = []
+    stop = 0
+    for n, (fire, release) in zip((1, 2, 3), sense_times(develop)):
+        supply, level = f"s{n}", f"{{supply{n}}}"
+        stop = max(stop, release + RECOVERY_WINDOW)
+        lines += [
+            f"* copy {n}",
+            pwl(f"vpre_{n}", f"pre_src_{n}", [(PRECHARGE_OFF, True), (release, False)], level),
+            pwl(f"vrwl_{n}", f"rwl_src_{n}", [(SENSE_START, True), (fire, False)], level),
+            pwl(f"vsae_{n}", f"sae_src_{n}", [(fire, True), (fire + SENSE_HOLD, False)], level),
+            f"xdpre_{n} pre_b_{n} pre_src_{n} {supply} {supply} 0 wordline_driver",
+            f"xdrwl_{n} rwl_{n} rwl_src_{n} {supply} {supply} 0 wordline_driver",
+            f"xdven_{n} ven_{n} rwl_src_{n} {supply} {supply} 0 wordline_driver",
+            f"xdsae_{n} saew_{n} sae_src_{n} {supply} {supply} 0 wordline_driver",
+            f"xdsel_{n} sel_{n} 0 {supply} 0 sg13g2_buf_1",
+            f"xdidle_{n} idle_{n} {supply} {supply} 0 sg13g2_buf_1",
+        ]
+        lines += column_instance(f"col_{n}", supply, supply, supply, "0", f"rbl_{n}", f"rblb_{n}", f"pre_b_{n}", f"saew_{n}",
+                                 f"ven_{n}", {0: f"rwl_{n}"}, {})
+        lines += [f"xmux_{n} rbl_{n} rblb_{n} {supply} {supply} {supply} {supply} {supply} {supply} sel_{n} idle_{n} idle_{n} idle_{n}",
+                  f"+ mx_{n} mxb_{n} {supply} 0 column_mux"]
+        lines += cell_states(f"col_{n}", [1] + [0] * (ROWS - 1), f"supply{n}")
+        saved += [f"rbl_{n}", f"rblb_{n}", f"saew_{n}", f"pre_b_{n}"]
+    vectors = " ".join(f"v({node})" for node in saved)
+    lines += [".meas tran supply1_v param='supply1'", ".meas tran supply2_v param='supply2'", ".meas tran supply3_v param='supply3'",
+              ".option trtol=20", f".tran 10n {stop}n uic", f".save {vectors}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata column_waves.txt {vectors}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def develop_error(waves, index, vdd, fire, release):
+    """Time from SAEW at half VDD to the falling rail at DEVELOP_SWING below VDD, in seconds, of one copy."""
+    times = waves["time"]
+    rises = rising_edges(times, readout.trace(waves, f"saew_{index}"), vdd / 2, fire - 5e-9, release)
+    rails = [readout.trace(waves, f"{side}_{index}") for side in ("rbl", "rblb")]
+    low = [readout.value_at(times, rail, release) for rail in rails]
+    falling = rails[0] if low[0] < low[1] else rails[1]
+    drops = falling_edges(times, falling, (1 - DEVELOP_SWING) * vdd, SENSE_START * 1e-9, release)
+    if not rises or not drops:
+        raise ReadoutError(f"copy {index} shows no SAEW edge or no falling rail")
+    return drops[0] - rises[0]
+
+
+def column_timing(waves, index, vdd, fire, release):
+    """Sense delay (SAEW to the falling rail at half VDD), the swing at SAEW and the recovery (PRE_B to the
+    fallen rail back at 90% of VDD) of one copy; fire and release bound the windows in seconds."""
+    times = waves["time"]
+    sense = readout.trace(waves, f"saew_{index}")
+    rails = [readout.trace(waves, f"{side}_{index}") for side in ("rbl", "rblb")]
+    rises = rising_edges(times, sense, vdd / 2, fire - 5e-9, release)
+    if not rises:
+        raise ReadoutError(f"SAEW of copy {index} never rises")
+    start = rises[0]
+    low = [readout.value_at(times, rail, release) for rail in rails]
+    falling = rails[0] if low[0] < low[1] else rails[1]
+    other = rails[1] if low[0] < low[1] else rails[0]
+    swing = readout.value_at(times, other, start) - readout.value_at(times, falling, start)
+    if not 0 < swing < vdd / 2:
+        raise ReadoutError(f"copy {index} has a swing of {swing:.4g} V at SAEW, not between 0 and half VDD")
+    resolved = falling_edges(times, falling, vdd / 2, start, release)
+    if not resolved:
+        raise ReadoutError(f"the falling rail of copy {index} never passes half VDD after SAEW")
+    drops = falling_edges(times, readout.trace(waves, f"pre_b_{index}"), vdd / 2, release - 5e-9, times[-1])
+    if not drops:
+        raise ReadoutError(f"PRE_B of copy {index} never falls")
+    back = rising_edges(times, falling, 0.9 * vdd, drops[0], times[-1])
+    if not back:
+        raise ReadoutError(f"the bitline of copy {index} is not back at 90% of VDD by the end of the run")
+    return {"sense": resolved[0] - start, "swing": swing, "recovery": back[0] - drops[0]}
+
+
+OUTPUT_PERIOD = 2000
+OUTPUT_SETTLE = 500
+# (cycle, rail that falls, SAE first): reads of 1 and 0 with SAE waiting for the rail, then with the rail waiting
+OUTPUT_READS = [(1, "inb", True), (2, "in", True), (3, "inb", False), (4, "in", False)]
+
+
+def output_deck(setting):
+    """Column mux, output latch and level shifter with 10 fF at three supplies, the selected rails driven as
+    in the output bench, in reads of both values where SAE comes first and where the rail comes first."""
+    lines = preamble("* Model bench: output path", setting) + supplies_lines() + ["vvddh vddh 0 {vddh}"]
+    lines += [pwl("voe", "oe_src", [(20, True)], "{vddh}")]
+    sense, rails = [], {"in": [], "inb": []}
+    for cycle, rail, sae_first in OUTPUT_READS:
+        begin = OUTPUT_SETTLE + (cycle - 1) * OUTPUT_PERIOD
+        sense += [(begin + (100 if sae_first else 800), True), (begin + 1300, False)]
+        rails[rail] += [(begin + (200 if sae_first else 100), True), (begin + 1350, False)]
+    stop = OUTPUT_SETTLE + len(OUTPUT_READS) * OUTPUT_PERIOD
+    for n in (1, 2, 3):
+        supply, level = f"s{n}", f"{{supply{n}}}"
+        # The PWL gives the rail's fall as a rising source, since a falling rail is the only edge that carries data.
+        lines += [f"* copy {n}",
+                  pwl(f"vsae_{n}", f"sae_src_{n}", sense, level),
+                  pwl(f"vin_{n}", f"in_fall_{n}", rails["in"], level),
+                  pwl(f"vinb_{n}", f"inb_fall_{n}", rails["inb"], level),
+                  f"xdin_{n} in_{n} in_fall_{n} {supply} 0 sg13g2_inv_4",
+                  f"xdinb_{n} inb_{n} inb_fall_{n} {supply} 0 sg13g2_inv_4",
+                  f"cin_{n} in_{n} 0 25f", f"cinb_{n} inb_{n} 0 25f",
+                  f"xdsae_{n} sae_{n} sae_src_{n} {supply} 0 sg13g2_buf_1",
+                  f"xdhigh_{n} high_{n} {supply} {supply} 0 sg13g2_buf_1",
+                  f"xdsel_{n} sel_{n} 0 {supply} 0 sg13g2_buf_1",
+                  f"xdoe_{n} oe_{n} oe_src vddh 0 sg13g2_buf_1",
+                  f"xmux_{n} in_{n} inb_{n} high_{n} high_{n} high_{n} high_{n} high_{n} high_{n} sel_{n} high_{n} high_{n} high_{n}",
+                  f"+ mx_{n} mxb_{n} {supply} 0 column_mux",
+                  f"xol_{n} mx_{n} mxb_{n} sae_{n} ql_{n} done_{n} {supply} 0 output_latch",
+                  f"xls_{n} ql_{n} oe_{n} q_{n} {supply} vddh 0 level_shifter",
+                  f"cq_{n} q_{n} 0 10f",
+                  f"xdonep_{n} done_load_{n} done_{n} {supply} {supply} sg13_lv_pmos w=0.3u l=0.35u",
+                  f"xdonen_{n} done_load_{n} done_{n} 0 0 sg13_lv_nmos w=0.15u l=0.18u",
+                  f".ic v(xol_{n}.qb)={level} v(ql_{n})=0"]
+    lines += [".option trtol=20", f".tran 10n {stop}n"]
+    for n in (1, 2, 3):
+        half, quarter = f"'supply{n}/2'", "'vddh/2'"
+        lines += [f".meas tran supply{n}_v param='supply{n}'"]
+        for cycle, rail, sae_first in OUTPUT_READS:
+            td = f"td={OUTPUT_SETTLE + (cycle - 1) * OUTPUT_PERIOD}n"
+            out = "mxb" if rail == "inb" else "mx"
+            edge = "rise" if rail == "inb" else "fall"
+            if sae_first:
+                lines += [f".meas tran mux{cycle}_{n} trig v({rail}_{n}) val={half} fall=1 {td} targ v({out}_{n}) val={half} fall=1 {td}",
+                          f".meas tran latch{cycle}_{n} trig v({out}_{n}) val={half} fall=1 {td} targ v(ql_{n}) val={half} {edge}=1 {td}"]
+            else:
+                lines += [f".meas tran open{cycle}_{n} trig v(sae_{n}) val={half} rise=1 {td} targ v(ql_{n}) val={half} {edge}=1 {td}"]
+            lines += [f".meas tran shift{cycle}_{n} trig v(ql_{n}) val={half} {edge}=1 {td} targ v(q_{n}) val={quarter} {edge}=1 {td}",
+                      f".meas tran done{cycle}_{n} trig v(ql_{n}) val={half} {edge}=1 {td} targ v(done_{n}) val={half} rise=1 {td}"]
+    lines += [".end"]
+    return "\n".join(lines) + "\n"
 
 
 def macro_deck(setting):
@@ -455,17 +634,75 @@ def fit(folder, setting):
         raise BenchError(f"the trip deck's supplies {trip_supplies} do not straddle {vdd} V")
     print(f"model: write trip {', '.join(f'{1e3 * level:.4g} mV' for level in trips)}", flush=True)
 
-    text, sequence = path_deck(setting)
-    run_ngspice(folder, "path", text)
-    path = read_figures(folder, "path", sequence, bits=[0], columns=[0])
-    print(f"model: path access {1e9 * path['access']:.4g} ns, word line {1e9 * path['wordline']:.4g} ns, "
-          f"low-phase work {1e9 * path['work']:.4g} ns", flush=True)
+    control = run_ngspice(folder, "control", control_deck(setting))
+    control_supplies = supplies_of(control, "control")
+    wordline = [need(control, f"wordline{n}", "control") for n in (1, 2, 3)]
+    sae_only = [need(control, f"sae{n}", "control") for n in (1, 2, 3)]
+    saew = [need(control, f"saew{n}", "control") for n in (1, 2, 3)]
+    release = [need(control, f"release{n}", "control") for n in (1, 2, 3)]
+    # The latches open on SAE and the sense amplifiers on SAEW, so the step ends at the later of the two.
+    sae = [max(pair) for pair in zip(sae_only, saew)]
+    print(f"model: control, RWL {nanoseconds(wordline)}, SAE {nanoseconds(sae_only)}, SAEW {nanoseconds(saew)}, "
+          f"DONE to PRE_B {nanoseconds(release)}", flush=True)
 
-    return {"I_SPECIFIC": I_SPECIFIC, "VT_READ": vt, "N_READ": slope, "VT_TEMPCO": VT_TEMPCO,
-            "T_WORDLINE": path["wordline"], "T_PATH": path["access"], "T_PRECHARGE": max(path["work"] - path["access"], 0.0),
-            "C_BITLINE": capacitance, "SENSE_OFFSET": SENSE_OFFSET,
-            "V_TRIP": v_trip, "TRIP_SLOPE": trip_slope, "TRIP_TEMPCO": TRIP_TEMPCO, "WBL_LOW": 0.0,
-            "V_FIT": vdd, "T_FIT": temp}, trips[1]
+    # Allow half the control's word-line delay for the column's own line drivers to rise.
+    develop = [1e9 * (line / 2 + DEVELOP_SWING * supply * capacitance / current)
+               for line, supply, current in zip(wordline, supplies, currents)]
+    run_ngspice(folder, "column", column_deck(setting, develop))
+    column_waves = readout.read_waves(folder / "column_waves.txt")
+    try:
+        column = [column_timing(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop)
+                  for n, supply, (fire, drop) in zip((1, 2, 3), supplies, sense_times(develop))]
+    except ReadoutError as error:
+        # Where the line drivers are as fast as the develop itself (the fast corners), the first guess
+        # misses the swing, so move each SAEW to where the first run's rail passed it and run once more.
+        print(f"model: {error}; moving SAEW to the rail's {DEVELOP_SWING:.0%} swing", flush=True)
+        develop = [max(time + 1e9 * develop_error(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop), 2.0)
+                   for n, supply, time, (fire, drop) in zip((1, 2, 3), supplies, develop, sense_times(develop))]
+        run_ngspice(folder, "column", column_deck(setting, develop))
+        column_waves = readout.read_waves(folder / "column_waves.txt")
+        column = [column_timing(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop)
+                  for n, supply, (fire, drop) in zip((1, 2, 3), supplies, sense_times(develop))]
+    swings = ", ".join(f"{1e3 * part['swing']:.4g} mV" for part in column)
+    print(f"model: column, swing at SAEW {swings}, "
+          f"sense {nanoseconds([part['sense'] for part in column])}, recovery {nanoseconds([part['recovery'] for part in column])}",
+          flush=True)
+
+    output = run_ngspice(folder, "output", output_deck(setting))
+    output_supplies = supplies_of(output, "output")
+    steps = {name: [] for name in ("mux", "latch", "open", "shift", "done")}
+    for n in (1, 2, 3):
+        for name in steps:
+            found = [need(output, f"{name}{cycle}_{n}", "output") for cycle, _, sae_first in OUTPUT_READS
+                     if name in ("shift", "done") or (name in ("mux", "latch")) == sae_first]
+            steps[name].append(max(found))
+    print("model: output, " + ", ".join(f"{name} {nanoseconds(values)}" for name, values in steps.items()), flush=True)
+
+    for name, values in (("control", control_supplies), ("output", output_supplies)):
+        if any(abs(value - supply) > 1e-9 for value, supply in zip(values, supplies)):
+            raise BenchError(f"the {name} deck ran at {values} V, not at the stack deck's {supplies} V")
+    if not supplies[0] < vdd < supplies[2]:
+        raise BenchError(f"the block decks' supplies {supplies} do not straddle {vdd} V")
+
+    precharge = [done + control_part + part["recovery"] for done, control_part, part in zip(steps["done"], release, column)]
+    delays = {"WORDLINE": wordline, "SAE": sae, "SENSE": [part["sense"] for part in column], "MUX": steps["mux"],
+              "LATCH": steps["latch"], "OPEN": steps["open"], "SHIFT": steps["shift"], "PRECHARGE": precharge}
+    parameters = {"I_SPECIFIC": I_SPECIFIC, "VT_READ": vt, "N_READ": slope, "VT_TEMPCO": VT_TEMPCO}
+    for name, values in delays.items():
+        delay, step_slope = fit_step(supplies, values, temp)
+        parameters[f"T_{name}"] = delay
+        parameters[f"N_{name}"] = step_slope
+    parameters.update({"C_BITLINE": capacitance, "SENSE_OFFSET": SENSE_OFFSET, "V_TRIP": v_trip, "TRIP_SLOPE": trip_slope,
+                       "TRIP_TEMPCO": TRIP_TEMPCO, "WBL_LOW": 0.0, "V_FIT": vdd, "T_FIT": temp})
+    return parameters, trips[1]
+
+
+def supplies_of(measures, deck):
+    return [need(measures, f"supply{n}_v", deck) for n in (1, 2, 3)]
+
+
+def nanoseconds(values):
+    return "/".join(f"{1e9 * value:.4g}" for value in values) + " ns"
 
 
 def read_figures(folder, name, sequence, bits, columns):
@@ -509,7 +746,11 @@ def main():
         "transistor_margin_mv": 1e3 * trip,
         "model_errors": model["errors"],
     }
+    for name in STEPS:
+        figures[f"step_{name.lower()}_ns"] = 1e9 * parameters[f"T_{name}"]
     print("model: fitted " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()))
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"model: CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -67,7 +67,7 @@ module model_bench;
 
     $display("errors = %0d", errors);
     if (changes >= 3) $display("access_ns = %.4f", slowest);
-    $display("law_access_ns = %.4f", 1.0e9 * dut.access_time(SUPPLY, CELSIUS));
+    $display("law_access_ns = %.4f", 1.0e9 * dut.access_time(SUPPLY, CELSIUS, TCLK_NS * 0.5e-9));
     $display("swing_pct = %.4f", 100.0 * dut.bitline_swing(SUPPLY, CELSIUS, TCLK_NS * 0.5e-9) / SUPPLY);
     $display("margin_mv = %.4f", 1.0e3 * dut.write_margin(SUPPLY, CELSIUS));
     $finish;

@@ -9,12 +9,25 @@ module kunzite_sram #(
     parameter real VT_READ      = 0.3287,    // V, at T_FIT
     parameter real N_READ       = 2.829,
     parameter real VT_TEMPCO    = -0.8e-3,   // V/K
-    // periphery delays at V_FIT and T_FIT
-    parameter real T_WORDLINE   = 14.15e-9,  // s, rising CLK pin to read word line
-    parameter real T_PATH       = 19.21e-9,  // s, falling CLK pin to Q at half VDDH
-    parameter real T_PRECHARGE  = 27.02e-9,  // s, Q to the last bitline back at 90% of VDD
+    // steps of the read at V_FIT and T_FIT, each with its own slope factor
+    parameter real T_WORDLINE   = 14.49e-9,  // s, rising CLK pin to RWL
+    parameter real N_WORDLINE   = 3.211,
+    parameter real T_SAE        = 11.44e-9,  // s, falling CLK pin to SAE at the farthest column
+    parameter real N_SAE        = 3.302,
+    parameter real T_SENSE      = 1.877e-9,  // s, SAE to the falling rail at half VDD from a part swing
+    parameter real N_SENSE      = 1.786,
+    parameter real T_MUX        = 5.861e-9,  // s, falling rail to the mux output
+    parameter real N_MUX        = 2.590,
+    parameter real T_LATCH      = 3.712e-9,  // s, mux output to latch output with SAE high
+    parameter real N_LATCH      = 3.040,
+    parameter real T_OPEN       = 3.886e-9,  // s, SAE to latch output with the mux output settled
+    parameter real N_OPEN       = 3.341,
+    parameter real T_SHIFT      = 2.826e-9,  // s, latch output to Q at half VDDH with 10 fF
+    parameter real N_SHIFT      = 4.217,
+    parameter real T_PRECHARGE  = 27.63e-9,  // s, latch output to the bitlines back at 90% of VDD
+    parameter real N_PRECHARGE  = 3.173,
     // bitline and sense amplifier
-    parameter real C_BITLINE    = 34.87e-15, // F
+    parameter real C_BITLINE    = 34.89e-15, // F
     parameter real SENSE_OFFSET = 30.9e-3,   // V, 3 sigma
     // write trip point: the highest WBL low level that still flips a cell
     parameter real V_TRIP       = 0.1894,    // V, at V_FIT and T_FIT
@@ -54,21 +67,43 @@ module kunzite_sram #(
     return I_SPECIFIC * $exp((vdd - threshold(temp)) / (N_READ * ut)) * (1.0 - $exp(-vdd / ut));
   endfunction
 
-  // Scale a periphery delay taken at the fit point as C V / I, with the read stack's law for I.
-  function automatic real delay_scale(input real vdd, input real temp);
-    return (vdd / V_FIT) * read_current(V_FIT, T_FIT) / read_current(vdd, temp);
+  // Scale a step's delay at the fit point as C V / I, with I following the read stack's law and the step's own slope.
+  function automatic real step_delay(input real delay, input real slope, input real vdd, input real temp);
+    real ut_fit, ut, at_fit, here;
+    ut_fit = thermal_voltage(T_FIT);
+    ut = thermal_voltage(temp);
+    at_fit = $exp((V_FIT - VT_READ) / (slope * ut_fit)) * (1.0 - $exp(-V_FIT / ut_fit));
+    here = $exp((vdd - threshold(temp)) / (slope * ut)) * (1.0 - $exp(-vdd / ut));
+    return delay * (vdd / V_FIT) * at_fit / here;
   endfunction
 
   function automatic real wordline_delay(input real vdd, input real temp);
-    return T_WORDLINE * delay_scale(vdd, temp);
+    return step_delay(T_WORDLINE, N_WORDLINE, vdd, temp);
   endfunction
 
-  function automatic real access_time(input real vdd, input real temp);
-    return T_PATH * delay_scale(vdd, temp);
+  // Falling rail at half VDD after the falling edge: from the develop alone where the swing at SAE
+  // has passed half VDD, otherwise once the sense amplifier has completed it.
+  function automatic real rail_time(input real vdd, input real temp, input real high_phase);
+    real sae, half;
+    sae = step_delay(T_SAE, N_SAE, vdd, temp);
+    half = wordline_delay(vdd, temp) + 0.5 * vdd * C_BITLINE / read_current(vdd, temp) - high_phase;
+    return half <= sae ? half : sae + step_delay(T_SENSE, N_SENSE, vdd, temp);
   endfunction
 
-  function automatic real precharge_time(input real vdd, input real temp);
-    return T_PRECHARGE * delay_scale(vdd, temp);
+  // Output latch settled: the later of SAE opening it and the rail's edge through the mux.
+  function automatic real latch_time(input real vdd, input real temp, input real high_phase);
+    real opened, passed;
+    opened = step_delay(T_SAE, N_SAE, vdd, temp) + step_delay(T_OPEN, N_OPEN, vdd, temp);
+    passed = rail_time(vdd, temp, high_phase) + step_delay(T_MUX, N_MUX, vdd, temp) + step_delay(T_LATCH, N_LATCH, vdd, temp);
+    return opened > passed ? opened : passed;
+  endfunction
+
+  function automatic real access_time(input real vdd, input real temp, input real high_phase);
+    return latch_time(vdd, temp, high_phase) + step_delay(T_SHIFT, N_SHIFT, vdd, temp);
+  endfunction
+
+  function automatic real work_time_of(input real vdd, input real temp, input real high_phase);
+    return latch_time(vdd, temp, high_phase) + step_delay(T_PRECHARGE, N_PRECHARGE, vdd, temp);
   endfunction
 
   // Swing at SAE: the stack current over the develop time, at most the full supply
@@ -90,7 +125,7 @@ module kunzite_sram #(
   logic [5:0] read_address;
   realtime    rise_time, fall_time;
   realtime    access_due;         // access of the last read after its falling edge
-  realtime    work_time;          // access and precharge after the last falling edge
+  realtime    work_time;          // latch and precharge after the last falling edge
   logic       precharge_late;     // the last read's low-phase work overran the rising edge
   integer     read_count;
   logic [3:0] q_core;
@@ -161,9 +196,9 @@ module kunzite_sram #(
       read_pending = 1'b0;
       high_phase = ($realtime - rise_time) * 1.0e-9;
       swing  = bitline_swing(VDD, TEMP, high_phase);
-      access = access_time(VDD, TEMP);
+      access = access_time(VDD, TEMP, high_phase);
       access_due = access * 1.0e9;
-      work_time = (access + precharge_time(VDD, TEMP)) * 1.0e9;
+      work_time = work_time_of(VDD, TEMP, high_phase) * 1.0e9;
       value = $isunknown(read_address) ? 4'bx : mem[read_address];
       if (swing < SENSE_OFFSET || precharge_late) value = 4'bx;
       read_count = read_count + 1;

@@ -18,11 +18,15 @@ CONFIG = "signoff/kunzite.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 WORST = "ss_cold"
 RECORD = ROOT / "doc" / "model_fit.json"
+STEPS = ["wordline", "sae", "sense", "mux", "latch", "open", "shift", "precharge"]
 FIGURES = ["access_error_pct", "model_access_ns", "transistor_access_ns", "model_swing_pct", "transistor_swing_pct",
-           "model_margin_mv", "transistor_margin_mv"]
+           "model_margin_mv", "transistor_margin_mv"] + [f"step_{step}_ns" for step in STEPS]
 SUPPLIES = [round(0.40 + 0.01 * step, 3) for step in range(21)]
 FREQUENCIES_MHZ = [round(0.5 + 0.125 * step, 4) for step in range(21)]
-WORKERS = 3
+WORKERS = 2
+# Second supply of the whole-macro points, inside the range and 40 to 50 mV from the corner's own.
+# sf_cold takes 0.49 V, since its whole-macro read at 0.50 V stopped with 'Timestep too small' at 25 ns.
+SECOND_SUPPLY = {"tt": 0.55, "ss_cold": 0.50, "ff_hot": 0.50, "sf_cold": 0.49, "fs_hot": 0.50}
 
 
 def revision():
@@ -31,17 +35,22 @@ def revision():
     return f"working tree at {commit}" if dirty.strip() else commit
 
 
-def run_corner(corner):
-    """One signoff sim of the model bench into build/model_<corner>."""
-    out = f"build/model_{corner}"
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", out]
+def run_corner(corner, supply=None):
+    """One signoff sim of the model bench into build/model_<corner>, or at another supply into build/model_<corner>_<mV>."""
+    out = f"build/model_{corner}" if supply is None else f"build/model_{corner}_{round(1000 * supply)}"
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", out, "-j", "1"]
+    if supply is not None:
+        command += ["--at", f"vdd={supply}"]
     print(f"plot_model: {' '.join(command)}", flush=True)
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / out / "spec" / "model" / corner
+    found = sorted((ROOT / out / "spec" / "model").glob("*/fitted.json"))
+    if len(found) != 1:
+        raise SystemExit(f"plot_model: the model bench at {corner} left {len(found)} fits in {out}")
+    folder = found[0].parent
     log = folder / "command.log"
     fitted = folder / "fitted.json"
-    if not log.is_file() or not fitted.is_file():
-        raise SystemExit(f"plot_model: the model bench at {corner} left no log or fit in {folder}")
+    if not log.is_file():
+        raise SystemExit(f"plot_model: the model bench at {corner} left no log in {folder}")
     figures = {}
     for line in log.read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line)
@@ -55,8 +64,22 @@ def run_corner(corner):
 
 
 def collect():
+    jobs = [(corner, None) for corner in CORNERS] + [(corner, SECOND_SUPPLY[corner]) for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = dict(zip(CORNERS, pool.map(run_corner, CORNERS)))
+        done = list(pool.map(lambda job: run_corner(*job), jobs))
+    runs = dict(zip(CORNERS, done[:len(CORNERS)]))
+    seconds = dict(zip(CORNERS, done[len(CORNERS):]))
+    for corner, second in seconds.items():
+        supply = second["setting"]["vdd"]
+        if abs(supply - SECOND_SUPPLY[corner]) > 1e-9:
+            raise SystemExit(f"plot_model: the second run at {corner} ran at {supply} V, not {SECOND_SUPPLY[corner]} V")
+        parameters = runs[corner]["parameters"]
+        model_ns = model_point(parameters, supply, runs[corner]["setting"]["temp"], 1000.0)["law_access_ns"]
+        transistor_ns = second["figures"]["transistor_access_ns"]
+        runs[corner]["second"] = {"command": second["command"], "vdd": supply, "model_access_ns": model_ns,
+                                  "transistor_access_ns": transistor_ns,
+                                  "access_error_pct": 100 * abs(model_ns - transistor_ns) / transistor_ns}
+        print(f"plot_model: {corner} at {supply} V, model {model_ns:.4g} ns, transistors {transistor_ns:.4g} ns", flush=True)
     record = {"generator": "scripts/plot_model.py --collect; regenerate it with that command, do not edit it",
               "revision": revision(), "corners": runs}
     RECORD.write_text(json.dumps(record, indent=1) + "\n")
@@ -94,7 +117,12 @@ def plot_access(record, pool):
         points = list(pool.map(lambda supply: model_point(run["parameters"], supply, temp, 1000.0), SUPPLIES))
         access = [point["law_access_ns"] for point in points]
         line, = axes.semilogy(SUPPLIES, access, label=f"{corner}, {temp:g} C")
-        axes.semilogy([run["setting"]["vdd"]], [run["figures"]["transistor_access_ns"]], "o", color=line.get_color())
+        supplies = [run["setting"]["vdd"]]
+        transistors = [run["figures"]["transistor_access_ns"]]
+        if "second" in run:
+            supplies.append(run["second"]["vdd"])
+            transistors.append(run["second"]["transistor_access_ns"])
+        axes.semilogy(supplies, transistors, "o", color=line.get_color())
         print(f"plot_model: access curve of {corner}", flush=True)
     axes.axhline(300, color="grey", linestyle="--", linewidth=1)
     axes.text(0.401, 320, "300 ns at ss_cold", fontsize=8, color="grey")

@@ -1,7 +1,6 @@
 """Tests of the model bench's fits and measurements, and of the model in Icarus."""
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,6 @@ from readout import ReadoutError  # noqa: E402
 
 TCLK = 1e-6
 VDD, VDDH = 0.5, 1.2
-ICARUS = shutil.which("iverilog") and shutil.which("vvp")
 
 
 # read-stack law
@@ -68,6 +66,80 @@ def test_line_fit_gives_the_middle_level_and_slope():
 def test_line_fit_refuses_a_missing_level():
     with pytest.raises(model.BenchError):
         model.fit_line([0.40, 0.45, 0.50], [0.150, 0.160])
+
+
+def test_step_fit_recovers_the_slope_and_keeps_the_middle_run():
+    supplies = [0.40, 0.45, 0.50]
+    delays = [model.step_delay(100e-9, 1.7, supply, 0.0, 0.45, 0.0, 0.46) for supply in supplies]
+    delay, slope = model.fit_step(supplies, delays, 0.0)
+    assert delay == pytest.approx(100e-9)
+    assert slope == pytest.approx(1.7, rel=1e-9)
+    assert model.fit_step(list(reversed(supplies)), list(reversed(delays)), 0.0) == pytest.approx((100e-9, 1.7))
+
+
+def test_step_delay_halves_with_twice_the_current():
+    # At the fit temperature, n UT ln 2 more supply doubles the current; the delay then goes as V / I.
+    step = 1.5 * model.thermal_voltage(27.0) * math.log(2)
+    ratio = model.step_delay(1.0, 1.5, 0.5 + step, 27.0, 0.5, 27.0, 0.45)
+    correction = (1 - math.exp(-0.5 / model.thermal_voltage(27.0))) / (1 - math.exp(-(0.5 + step) / model.thermal_voltage(27.0)))
+    assert ratio == pytest.approx((0.5 + step) / 0.5 / 2 * correction, rel=1e-9)
+    assert model.step_delay(1.0, 1.5, 0.5, 70.0, 0.5, 27.0, 0.45) < 1.0
+
+
+@pytest.mark.parametrize("delays", [[3e-8, 2e-8], [3e-8, 0.0, 1e-8], [3e-8, math.nan, 1e-8], [1e-8, 2e-8, 3e-8]])
+def test_step_fit_refuses_bad_delays(delays):
+    with pytest.raises(model.BenchError):
+        model.fit_step([0.40, 0.45, 0.50], delays, 0.0)
+
+
+def test_control_loads_move_onto_the_copy():
+    lines = model.control_loads(2)
+    assert "xlsae2_2 0 sae_2 0 0 sg13_lv_nmos w=2.4u l=0.18u" in lines
+    assert "xlsae3_2 s2 sae_2 s2 s2 sg13_lv_pmos w=2.4u l=0.35u" in lines
+    assert "clsae_2 sae_2 0 4f" in lines
+    assert not any(" VDD" in line or "SAE " in line for line in lines)
+
+
+def test_pwl_gives_one_edge_for_each_change():
+    line = model.pwl("vx", "x", [(100, True), (200, True), (300, False)], "{supply1}")
+    assert line == "vx x 0 pwl(0 0 100n 0 101n {supply1} 300n {supply1} 301n 0)"
+
+
+def column_waves(falling, swing=0.08, sense=30e-9, recovery=40e-9):
+    """A copy's rails, SAEW and PRE_B: SAEW rises at 500 ns, PRE_B falls at 1000 ns."""
+    times = [index * 1e-9 for index in range(0, 1501)]
+    low = [(0.0, VDD), (400e-9, VDD), (500e-9, VDD - swing), (500e-9 + sense * 2 * (0.5 - swing / VDD) / (1 - 2 * swing / VDD), VDD / 2)]
+    low += [(500e-9 + 2 * sense, 0.0), (1000e-9, 0.0), (1000e-9 + recovery / 0.9, VDD)]
+    high = [(0.0, VDD)]
+    waves = {"time": times, "saew_1": ramp(times, [(0.0, 0.0), (499e-9, 0.0), (501e-9, VDD), (900e-9, VDD), (901e-9, 0.0)]),
+             "pre_b_1": ramp(times, [(0.0, VDD), (999e-9, VDD), (1001e-9, 0.0)])}
+    waves["rbl_1"] = ramp(times, low if falling == "rbl" else high)
+    waves["rblb_1"] = ramp(times, low if falling == "rblb" else high)
+    return waves
+
+
+@pytest.mark.parametrize("falling", ["rbl", "rblb"])
+def test_column_timing_follows_the_falling_rail(falling):
+    found = model.column_timing(column_waves(falling), 1, VDD, 500e-9, 1000e-9)
+    assert found["swing"] == pytest.approx(0.08, abs=1e-3)
+    assert found["recovery"] == pytest.approx(40e-9, abs=1e-9)
+    assert 10e-9 < found["sense"] < 40e-9
+
+
+@pytest.mark.parametrize("falling", ["rbl", "rblb"])
+def test_develop_error_finds_where_the_rail_passed_the_swing(falling):
+    # The rail falls 0.3 V from 400 to 500 ns, so it is 20% of VDD down at 433.3 ns, against SAEW at 500 ns.
+    waves = column_waves(falling, swing=0.3)
+    assert model.develop_error(waves, 1, VDD, 500e-9, 1000e-9) == pytest.approx(-66.7e-9, abs=0.5e-9)
+
+
+def test_column_timing_refuses_a_full_swing_and_a_missing_trace():
+    with pytest.raises(ReadoutError):
+        model.column_timing(column_waves("rbl", swing=0.3), 1, VDD, 500e-9, 1000e-9)
+    waves = column_waves("rbl")
+    del waves["pre_b_1"]
+    with pytest.raises(ReadoutError):
+        model.column_timing(waves, 1, VDD, 500e-9, 1000e-9)
 
 
 def test_bitline_capacitance():
@@ -172,13 +244,11 @@ def test_top_levels_hold_no_leaf_cells():
     assert ".subckt column " not in text and ".subckt control " not in text
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is missing")
 def test_a_failed_simulation_stops_the_bench(tmp_path):
     with pytest.raises(model.BenchError):
         model.run_ngspice(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nxmissing a 0 nosuchcell\n.tran 1n 10n\n.end\n")
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is missing")
 def test_a_missing_measure_stops_the_bench(tmp_path):
     measures = model.run_ngspice(tmp_path, "plain", "* plain deck\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran level find v(a) at=5n\n.end\n")
     assert model.need(measures, "level", "plain") == pytest.approx(1.0)
@@ -188,29 +258,51 @@ def test_a_missing_measure_stops_the_bench(tmp_path):
 
 # model in Icarus
 
-TYPICAL = {"I_SPECIFIC": 100e-9, "VT_READ": 0.45, "N_READ": 1.4, "VT_TEMPCO": -0.8e-3, "T_WORDLINE": 20e-9, "T_PATH": 60e-9,
-           "T_PRECHARGE": 30e-9, "C_BITLINE": 35e-15, "SENSE_OFFSET": 30.9e-3, "V_TRIP": 0.18, "TRIP_SLOPE": 0.4,
+TYPICAL = {"I_SPECIFIC": 100e-9, "VT_READ": 0.45, "N_READ": 1.4, "VT_TEMPCO": -0.8e-3,
+           "T_WORDLINE": 20e-9, "N_WORDLINE": 1.5, "T_SAE": 25e-9, "N_SAE": 1.5, "T_SENSE": 10e-9, "N_SENSE": 1.5,
+           "T_MUX": 30e-9, "N_MUX": 1.5, "T_LATCH": 12e-9, "N_LATCH": 1.5, "T_OPEN": 20e-9, "N_OPEN": 1.5,
+           "T_SHIFT": 15e-9, "N_SHIFT": 1.5, "T_PRECHARGE": 30e-9, "N_PRECHARGE": 1.5,
+           "C_BITLINE": 35e-15, "SENSE_OFFSET": 30.9e-3, "V_TRIP": 0.18, "TRIP_SLOPE": 0.4,
            "TRIP_TEMPCO": 0.0, "WBL_LOW": 0.0, "V_FIT": 0.5, "T_FIT": 27.0}
+# SAE, the latch opening and the shifter, since the rail is through the mux long before SAE
+TYPICAL_ACCESS = 60.0
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_model_bench_reads_back_at_the_fit_point(tmp_path):
     figures = model.run_model(tmp_path, TYPICAL, 0.5, 27.0)
     assert figures["errors"] == 0
-    assert figures["access_ns"] == pytest.approx(60.0, abs=0.01)
-    assert figures["law_access_ns"] == pytest.approx(60.0, abs=0.01)
+    assert figures["access_ns"] == pytest.approx(TYPICAL_ACCESS, abs=0.01)
+    assert figures["law_access_ns"] == pytest.approx(TYPICAL_ACCESS, abs=0.01)
     assert figures["margin_mv"] == pytest.approx(180.0, abs=0.01)
     assert figures["swing_pct"] == pytest.approx(100.0)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
-def test_model_access_follows_the_law_away_from_the_fit_point(tmp_path):
-    figures = model.run_model(tmp_path, TYPICAL, 0.45, 27.0)
-    law = (0.45 / 0.5) * model.read_current(0.5, 27.0, 0.45, 1.4) / model.read_current(0.45, 27.0, 0.45, 1.4)
-    assert figures["access_ns"] == pytest.approx(60.0 * law, rel=1e-4)
+def law_step(parameters, name, vdd, temp):
+    return model.step_delay(parameters[f"T_{name}"], parameters[f"N_{name}"], vdd, temp, 0.5, 27.0, 0.45)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
+def test_model_access_follows_each_steps_law_away_from_the_fit_point(tmp_path):
+    parameters = dict(TYPICAL, N_OPEN=3.0)
+    figures = model.run_model(tmp_path, parameters, 0.45, 60.0)
+    wanted = sum(law_step(parameters, name, 0.45, 60.0) for name in ("SAE", "OPEN", "SHIFT"))
+    assert figures["access_ns"] == pytest.approx(1e9 * wanted, rel=1e-4)
+
+
+def test_model_access_takes_the_rail_through_the_mux_when_it_comes_last(tmp_path):
+    # A mux of 550 ns brings the rail, which passed half VDD in the high phase, after SAE.
+    parameters = dict(TYPICAL, T_MUX=550e-9)
+    figures = model.run_model(tmp_path, parameters, 0.5, 27.0)
+    current = model.read_current(0.5, 27.0, 0.45, 1.4)
+    rail = 20e-9 + 0.25 * 35e-15 / current - 500e-9
+    assert figures["law_access_ns"] == pytest.approx(1e9 * (rail + 550e-9 + 12e-9 + 15e-9), abs=0.01)
+
+
+def test_model_access_waits_for_the_sense_amplifier_after_a_short_develop(tmp_path):
+    # With 490 ns of word-line delay and 100 fF the rail has not reached half VDD at SAE.
+    figures = model.run_model(tmp_path, dict(TYPICAL, T_WORDLINE=490e-9, C_BITLINE=100e-15), 0.5, 27.0)
+    assert figures["law_access_ns"] == pytest.approx(25.0 + 10.0 + 30.0 + 12.0 + 15.0, abs=0.01)
+
+
 def test_model_fails_where_the_write_margin_is_negative(tmp_path):
     figures = model.run_model(tmp_path, dict(TYPICAL, V_TRIP=-0.01), 0.5, 27.0)
     assert figures["errors"] == 12
@@ -226,39 +318,36 @@ def behaviour(tmp_path, **parameters):
     return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_write_then_read_returns_the_data(tmp_path):
     found = behaviour(tmp_path)
     assert found == {"read": "0110", "stored": "0110", "disabled": "0000"}
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_negative_margin_leaves_the_cell_unchanged(tmp_path):
     found = behaviour(tmp_path, V_TRIP=-0.01)
     assert found["stored"] == "1010" and found["read"] == "1010"
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_access_past_the_low_phase_gives_unknown_data(tmp_path):
-    assert behaviour(tmp_path, T_PATH=499e-9)["read"] == "0110"
-    assert behaviour(tmp_path, T_PATH=501e-9)["read"] == "xxxx"
+    # The model's default SAE and latch opening take 15 ns before the shifter.
+    assert behaviour(tmp_path, T_SHIFT=484e-9)["read"] == "0110"
+    assert behaviour(tmp_path, T_SHIFT=486e-9)["read"] == "xxxx"
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_swing_below_the_sense_offset_gives_unknown_data(tmp_path):
     assert behaviour(tmp_path, C_BITLINE=1e-9)["read"] == "xxxx"
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_late_precharge_spoils_the_next_read(tmp_path):
-    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=430e-9), 0.5, 27.0)["errors"] == 0
-    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=450e-9), 0.5, 27.0)["errors"] == 8
+    # The latch settles 45 ns after the falling edge, so the precharge overruns at 455 ns.
+    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=445e-9), 0.5, 27.0)["errors"] == 0
+    assert model.run_model(tmp_path, dict(TYPICAL, T_PRECHARGE=465e-9), 0.5, 27.0)["errors"] == 8
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is missing")
 def test_model_bench_times_an_access_shorter_than_the_launch_delay(tmp_path):
     # The pins move 10 ns after the falling edge, and raising OE must not count as an access.
-    assert model.run_model(tmp_path, dict(TYPICAL, T_PATH=4e-9), 0.5, 27.0)["access_ns"] == pytest.approx(4.0, abs=0.01)
+    short = dict(TYPICAL, T_SAE=1e-9, T_OPEN=1e-9, T_SHIFT=2e-9)
+    assert model.run_model(tmp_path, short, 0.5, 27.0)["access_ns"] == pytest.approx(4.0, abs=0.01)
 
 
 def test_model_edges_must_follow_the_access_law():

@@ -6,7 +6,7 @@ module model_tb;
   parameter real SUPPLY = 0.50;
   parameter real CELSIUS = 27.0;
   parameter real V_TRIP = 0.15;
-  parameter real T_PATH = 60.0e-9;
+  parameter real T_SHIFT = 4.0e-9;
   parameter real C_BITLINE = 25.0e-15;
 
   logic       clk = 1'b0, en = 1'b0, we = 1'b0, oe = 1'b0;
@@ -15,7 +15,7 @@ module model_tb;
   logic [3:0] q;
   real        vdd = SUPPLY, temp = CELSIUS;
 
-  kunzite_sram #(.V_TRIP(V_TRIP), .T_PATH(T_PATH), .C_BITLINE(C_BITLINE)) dut (
+  kunzite_sram #(.V_TRIP(V_TRIP), .T_SHIFT(T_SHIFT), .C_BITLINE(C_BITLINE)) dut (
       .CLK(clk), .EN(en), .WE(we), .OE(oe), .A(a), .D(d), .Q(q), .VDD(vdd), .TEMP(temp));
 
   // Cycle k rises at (k + 0.5) tclk and falls at (k + 1) tclk.
