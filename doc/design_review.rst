@@ -76,7 +76,7 @@ Before circuit work, concrete cases were worked through the architecture by read
    * - S2
      - Every checkerboard word is 0000 or 1111, so crossed data bits or a stuck mux select pass.
      - high
-     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back. Since the run-time repair of the second landing's review, row 6 takes these one-hot words and row 9 their inverse in place of the checkerboard, each written over its complement, so that every cell of both rows still flips, and row 3 is no longer written.
+     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back. Since the run-time repair of the second landing's review, row 6 takes these one-hot words and row 9 their inverse in place of the checkerboard, and row 3 is no longer written. Since the repair for two-core CI (N4), only row 6 is written, each one-hot word over its complement, and row 9 holds the inverse words from the start. Every column reads a 1 in one of the two rows and a 0 in the other.
      - array bench, counted in ``errors``
      - CI run at commit f809ca8: counted in the array bench's errors, 0 at tt, ff_hot and fs_hot
    * - S3
@@ -200,3 +200,37 @@ A review of the second landing read the landed netlists, benches, readout and pe
      - 0 wrong lines at all three corners; address to row 324.1 ns at ss_cold
 
 The CI run at commit f17df41, which lands these repairs with the access bench's pins launched 200 ns before the rising edge, read the rows as follows (README results table): standby at ff_hot 208.71 nA with the clock stopped low and 220.31 nA with it stopped high, 226.17 to 236.60 nA over the five mismatch seeds, hold SNM 121.55 mV and write margin 55.556 mV (M1); 2.4178 nA from VDDH with VDD at 0 V and OE low (M2); select margin at least 460.24 ns (ss_cold), SAE margin at least 4.271 ns (ff_hot; 69.863 ns at ss_cold) and recovery at least 175.19 ns (ss_cold), from the array bench at every corner (M3); no wrong bit with 200 ns of setup at ss_cold or 200 ns of hold at ss_cold and ff_hot, and an access time of 141.65 ns (M4); no wrong read in the high-sigma bench (M5); no wrong line in the decode bench at tt, ss_cold and ff_hot (M6). That run took 318 CPU-minutes, over the 300 allowed; the faster step settings tried since, and the shorter array sequence taken instead, are in the note on the cold array runs.
+
+Review of the third landing
+---------------------------
+
+A review of the third landing read the landed netlists, model, benches, self-test and pending list, ran a clean clone of commit f910402 through CI (304 CPU-minutes with a few other jobs beside it), and ran the pattern bench with 8 mismatch samples at sf_cold and ss_cold outside CI. Findings N1, N2 and N4 were repaired before the 2 MHz sequence and the sleep mode, and N3 and N5 to N12 belong to those. The results below come from ``signoff sim`` runs on the working tree before the commit that lands them, and the CI run of that commit is recorded in the README's results table and the CI run-time record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 18 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - N1
+     - The model's access time at each corner was the delay of one falling-edge path deck, a copy of the macro's own path in one column, so the model and the transistors agreed within 0.7% by construction and a wrong supply law or composition of the steps would still pass.
+     - medium
+     - The model's access time is the sum of the read's low-phase steps (SAE drive, sense amplifier, column mux, output latch, level shifter with 10 fF), and its word-line and precharge times are steps too. The model bench fits each step from its own block run with copies at VDD - 50 mV, VDD and VDD + 50 mV (the control with its loads, one column into its mux, and the mux, latch and shifter), each step with its own slope factor in the read stack's law. The path deck is gone.
+     - model bench at every corner (row model_agreement against the whole-macro read); planted SAE pull-up fault on the model bench at ss_cold; whole-macro reads at a second supply at every corner, outside CI, in the datasheet's plot
+     - Model against the whole macro within 6.32% (tt), 0.63% (ss_cold), 1.31% (ff_hot), 4.70% (sf_cold) and 2.57% (fs_hot), from ``python3 scripts/plot_model.py --collect`` on the working tree at commit f4caa38. With the planted fault at ss_cold the SAE step moved from 83.8 ns to 275.3 ns and the model's access from 140.7 ns to 332.1 ns. At a second supply the model was faster than the transistors at every corner, by 3.7 to 18.4% (ss_cold at 0.50 V), because the fitted slopes take the bend of the 0.40 V runs at ss_cold; the datasheet gives the model's figure off the corner's supply as an estimate
+   * - N2
+     - A write after an idle stretch starts with both write bitlines floating near ground and lifts the undriven one during the write, and no row ran that start with mismatch. A count of wrong bits that is zero in every sample shows nothing of mismatch acting.
+     - medium
+     - The pattern bench times every write that flips a cell, from WWL rising through half of VDD to the rising storage node above half of VDD and the falling one below, and prints the margin of that instant to WWL falling. A write that cannot be timed counts as failed with a margin of minus one period. Its first write starts from the standby level of the bitlines, and the bench now loads WBL and WBLB with the group's three other columns.
+     - pattern bench at sf_cold over 5 mismatch samples (row ``floating_bitline_write`` of the column's configuration, ``write_margin_ns`` at least 0 ns), and mismatch-free at every corner
+     - Bitlines at 22.8 to 55.8 mV before the first write at the five corners, every write done at least 268.2 ns before WWL falls (ss_cold, slowest write 148.7 ns); at sf_cold over five samples 463.9 to 470.8 ns, slowest write 47.8 ns. The write at 2 MHz was not run
+   * - N4
+     - CI at 226 CPU-minutes on a quiet machine would take about 113 minutes on a two-core machine, at the 120-minute limit after which nothing lands, and 304 CPU-minutes with other jobs beside it would pass it.
+     - high
+     - The array bench drops the writes of row 9 and the write, write, read on row 10, which the one-hot writes of row 6 cover, and runs 14 cycles in place of 21. The access sequence runs 7 cycles in place of 9, with one write of 1010 over 0101 after an idle cycle that carries 0101 on the data pins, and the pin-hold and mismatch rows run its first five cycles, which hold the write and both reads back. The offset bench bisects in ten trials in place of fourteen.
+     - the changed array and access sequences at all five corners outside CI, with 200 ns of setup and of hold; the mismatch samples of the access rows; ``time bash .ci/run`` on a clean clone, recorded in the CI run-time record
+     - The 14-cycle array run read no wrong bit and disturbed no cell at all five corners, with the timing figures of the 21-cycle run (select margin at least 460.4 ns, SAE margin at least 4.271 ns, recovery at least 176.9 ns). The 7-cycle access sequence read no wrong bit at all five corners with 200 ns of setup and of hold, access 141.8 ns at ss_cold. Two mismatch samples of its first five cycles at ss_cold and at sf_cold read no wrong bit, access 141.6 to 159.3 ns at ss_cold. The planted SAE pull-up fault gives 402.5 ns of access at ss_cold on the 7-cycle sequence

@@ -78,7 +78,7 @@ The leakage and energy benches also report the current or charge of each block k
 
 ## Real-number model and self-test
 
-`model/kunzite_sram.sv` is a real-number SystemVerilog model of the macro with its pins, and VDD and TEMP as real inputs. Its read-stack current follows a subthreshold law, and the bitline swing at SAE, the access time and the write margin follow from it. Q goes unknown where the transistors would fail (a swing under three sigma of the sense offset, or an access or precharge that overruns the low phase), and a write with a negative margin leaves the cell unchanged. The model bench (`benches/model.py`) fits the law at each corner from block runs (read-stack current and write trip point at three supplies, bitline capacitance, and the falling-edge path of one column through the real control, decoder, mux, latch and shifter), runs the model in Icarus, and compares its access time with a two-read run of the whole macro with the extracted column. The model's access time is scaled from that path deck, which is built from the same blocks as the macro, so a slip in a block moves the model and the transistors together and shows in access_time rather than in model_agreement.
+`model/kunzite_sram.sv` is a real-number SystemVerilog model of the macro with its pins, and VDD and TEMP as real inputs. Its read-stack current follows a subthreshold law, from which the bitline swing at SAE and the write margin follow. Its access time is the sum of the read's low-phase steps (SAE drive, sense amplifier, column mux, output latch and level shifter with 10 fF), each with its own delay at the corner and its own slope factor in the same law. Q goes unknown where the transistors would fail (a swing under three sigma of the sense offset, or an access or precharge that overruns the low phase), and a write with a negative margin leaves the cell unchanged. The model bench (`benches/model.py`) fits each step from its own block run at three supplies (the control with its loads, one column into its mux, and the mux, output latch and shifter), with the read-stack current, the write trip point and the bitline capacitance. It runs the model in Icarus and compares its access time with a two-read run of the whole macro with the extracted column. A slip in a block moves its own step, so the planted SAE pull-up fault moves the model's access time at ss_cold from about 141 ns to 332 ns. Away from a corner's own supply the model's access time is an estimate (18% fast at 0.50 V at ss_cold, see the datasheet).
 
 `rtl/kunzite_bist.sv` is a March C- self-test controller on the 1.2 V domain. It launches the macro's pins on the falling edge, compares each read two falling edges after its launch, starts with one idle cycle, holds OE low in reset, and runs the six March elements with the backgrounds 0000, 0101 and 0011, since a word-oriented memory hides coupling inside a word from solid backgrounds. Its Icarus bench (`benches/bist.py`) runs it around the model, clean and with 14 faults injected into the model's storage, and its reset test checks every output for X or Z. `flow/run.py` takes it through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate.
 

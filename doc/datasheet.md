@@ -259,19 +259,45 @@ The self-test bench runs the controller in Icarus around the real-number model a
 
 ## Real-number model
 
-A real-number SystemVerilog model of the macro (`model/kunzite_sram.sv`, module `kunzite_sram`) lets you simulate your logic around the macro. It has the macro's pins (CLK, EN, WE, OE, A[5:0], D[3:0], Q[3:0]) and takes VDD and TEMP as reals. It stores 64 words of 4 bits. Its access time, bitline swing and write margin follow a subthreshold current law whose parameters the model bench fits at each corner from block simulations. The model bench compares the model's access time with the transistors' at each corner against a limit of 15% (model_agreement row in the results table). The bench fits the law from the read-stack current and the write trip point at three supplies, the bitline capacitance, and the falling-edge path of one column through the real control, decoder, mux, output latch and level shifter. The model's access time at the corner's own supply is that path's delay, so it agrees closely with the whole macro by construction, and away from that supply it is scaled with the read stack's law. The temperature coefficients of the threshold (-0.8 mV/K) and of the write trip point (zero) are assumed, not fitted, because each corner has one temperature only.
+A real-number SystemVerilog model of the macro (`model/kunzite_sram.sv`, module `kunzite_sram`) lets you simulate your logic around the macro. It has the macro's pins (CLK, EN, WE, OE, A[5:0], D[3:0], Q[3:0]) and takes VDD and TEMP as reals. It stores 64 words of 4 bits. Its read-stack current follows a subthreshold law, and the bitline swing at SAE and the write margin follow from it. Q goes unknown where the transistors would fail: a swing under three sigma of the sense offset, an access that overruns the low phase, or a precharge that is not back by the next rising edge.
 
-| corner | model access (ns) | transistor access (ns) | error (%) | model margin (mV) | write trip run (mV) |
-|---|---|---|---|---|---|
-| tt | 19.21 | 19.37 | 0.80 | 189.4 | 188.2 |
-| ss_cold | 141.9 | 141.7 | 0.15 | 122.6 | 125.2 |
-| ff_hot | 7.013 | 6.975 | 0.54 | 270.6 | 269.8 |
-| sf_cold | 49.71 | 49.28 | 0.88 | 98.05 | 96.62 |
-| fs_hot | 24.76 | 24.76 | 0.0003 | 248.3 | 246.4 |
+The model builds its access time from the steps of the read, each with its own delay at the fit point and its own slope factor n. A step's delay at another supply and temperature scales as C V / I, with I = exp((V - VT(T)) / (n UT)) (1 - exp(-V / UT)) and VT(T) the read stack's threshold. The falling rail passes half of VDD during the high phase if the develop gets it there before SAE, and otherwise one sense step after SAE. The output latch settles at the later of SAE plus the latch opening and the rail plus the mux and the latch. Q follows one shifter step later. The precharge step counts from the settled latch to the bitlines back at 90% of VDD, and the word-line step sets the develop time. At 1 MHz and at every corner's own supply the rail has passed the mux long before SAE, so the access time is the SAE, latch opening and shifter steps. The sense, mux and latch steps decide it at shorter high phases and at the low end of the shmoo below.
 
-These figures come from `python3 scripts/plot_model.py --collect` (the model bench at each corner through `signoff sim`) on the working tree at commit 60724c4, recorded in `doc/model_fit.json`, which the plots below also use. The model's write margin here is mismatch-free, so it is higher than the signed-off mean minus three sigma. At ss_cold the model fails at 2 MHz and above at 0.45 V, as the transistors do (fast_clock stretch row), and at every clock from 0.40 to 0.42 V, where its access and precharge overrun the low phase. The model has not been compared with the transistors below 0.45 V at ss_cold.
+The model bench (`benches/model.py`) fits every step from its own block run, with three copies of the block at VDD - 50 mV, VDD and VDD + 50 mV. Each block is driven through real drivers and loaded with its next stage. A step's delay is the run at VDD, and n is the least-squares slope of its three runs. The output path's figures are the slower of a read of 1 and a read of 0.
 
+| step | block run | from | to |
+|---|---|---|---|
+| word line | control, pins through sg13g2 buffers on VDDH, a word-line driver with the read gates of 16 columns | CLK rising at half VDDH | RWL at half VDD |
+| SAE | the same run, with the control bench's loads | CLK falling at half VDDH | the later of SAE and the selected word's SAEW at half VDD |
+| sense | one column reading against 15 opposite cells into its column mux, SAEW fired at a part swing | SAEW at half VDD | falling rail at half VDD |
+| mux | column mux, output latch and level shifter with 10 fF, rails from inverters on 25 fF | rail at half VDD, SAE high | mux output at half VDD |
+| latch | the same run | mux output at half VDD | latch output at half VDD |
+| latch opening | the same run, rail settled before SAE | SAE at half VDD | latch output at half VDD |
+| shifter | the same run | latch output at half VDD | Q at half VDDH |
+| precharge | the output run, the control run and the column run | latch output | DONE, then PRE_B falling, then the bitline back at 90% of VDD |
 
-![Access time against VDD at each corner, from the model, with the transistor points](model_access_vdd.png)
+The bench then runs the model in Icarus and a two-read deck of the whole macro with the extracted column and 10 fF on each Q, and compares the two access times against a limit of 15% (model_agreement row in the results table). The write margin comes from the trip point of one cell at three supplies. The temperature coefficients of the threshold (-0.8 mV/K) and of the write trip point (zero) are assumed, not fitted, because each corner has one temperature only.
+
+| corner | word line (ns) | SAE (ns) | sense (ns) | mux (ns) | latch (ns) | latch opening (ns) | shifter (ns) | precharge (ns) | model access (ns) | transistor access (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.48 | 11.44 | 1.517 | 5.861 | 3.712 | 3.886 | 2.826 | 27.73 | 18.15 | 19.38 | 6.32 |
+| ss_cold | 107.8 | 83.84 | 60.8 | 98.22 | 37.58 | 39.02 | 17.8 | 212 | 140.7 | 141.6 | 0.63 |
+| ff_hot | 5.464 | 4.302 | 1.334 | 1.485 | 1.287 | 1.477 | 1.108 | 9.939 | 6.887 | 6.979 | 1.31 |
+| sf_cold | 37.9 | 30.33 | 40.12 | 25.05 | 12.53 | 12.34 | 9.524 | 62.24 | 52.19 | 49.85 | 4.70 |
+| fs_hot | 20.13 | 14.89 | 3.12 | 7.871 | 5.014 | 5.31 | 3.737 | 40.84 | 23.94 | 24.57 | 2.57 |
+
+The figures come from `python3 scripts/plot_model.py --collect`, which runs `signoff sim signoff/kunzite.toml model --corner C` at each corner, on the working tree at commit f4caa38, and are recorded in `doc/model_fit.json`, which the plots below also use. The same script ran the model bench once more at each corner with `--at vdd=V` for the whole-macro points at a second supply (outside CI). sf_cold takes 0.49 V there, since its whole-macro read at 0.50 V stopped with "Timestep too small" 25 ns into the run. The model at the second supply uses the fit of the corner's own supply.
+
+| corner | VDD (V) | model access (ns) | transistor access (ns) | error (%) |
+|---|---|---|---|---|
+| tt | 0.55 | 11.37 | 12.86 | 11.6 |
+| ss_cold | 0.50 | 48.46 | 59.35 | 18.4 |
+| ff_hot | 0.50 | 8.719 | 9.058 | 3.7 |
+| sf_cold | 0.49 | 26.19 | 28.35 | 7.6 |
+| fs_hot | 0.50 | 14.46 | 16 | 9.6 |
+
+Away from the fit supply the model is faster than the transistors, by 18% at 0.50 V at ss_cold. The fitted n of each step takes the strong bend of the 0.40 V runs at ss_cold, so the law is steeper than the delays between VDD and VDD + 50 mV. Use the model's access time away from a corner's supply as an estimate only. At ss_cold the model passes 320 of the 441 points of its shmoo (0.40 to 0.60 V, 0.5 to 3 MHz). Below about 0.42 V the rail passes half of VDD only after the falling edge there, and its path through the mux and the latch sets the access time. The model has not been compared with the transistors below 0.45 V at ss_cold.
+
+![Access time against VDD at each corner, from the model, with the whole-macro transistor points at two supplies](model_access_vdd.png)
 
 ![VDD against clock frequency at ss_cold, from the model](model_shmoo.png)
