@@ -50,7 +50,8 @@ save v(rbl) v(rblb)
 
 * bisect the difference at which the pair changes side, within 60 mV either way
 * Ten trials leave 0.12 mV of uncertainty against a sigma near 10 mV. Each trial runs 400 ns because
-* a stdcell buffer at 0.45 V and 0 C takes over 100 ns to raise SAE.
+* a stdcell buffer at 0.45 V and 0 C takes over 100 ns to raise SAE. Its 1 ns maximum step gave the
+* offsets of a 0.5 ns step in all 20 samples.
 let lower = -0.06
 let upper = 0.06
 let step = 0
@@ -58,7 +59,7 @@ while step < 10
   let middle = (lower + upper) / 2
   alterparam difference = $&middle
   reset
-  tran 0.5n 400n
+  tran 1n 400n
   let last = length(time) - 1
   let decision = v(rbl)[last] - v(rblb)[last]
   if decision > 0

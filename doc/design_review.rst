@@ -76,7 +76,7 @@ Before circuit work, concrete cases were worked through the architecture by read
    * - S2
      - Every checkerboard word is 0000 or 1111, so crossed data bits or a stuck mux select pass.
      - high
-     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back. Since the run-time repair of the second landing's review, row 6 takes these one-hot words and row 9 their inverse in place of the checkerboard, and row 3 is no longer written. Since the repair for two-core CI (N4), only row 6 is written, each one-hot word over its complement, and row 9 holds the inverse words from the start. Every column reads a 1 in one of the two rows and a 0 in the other.
+     - The array bench also writes 0001, 0010, 0100 and 1000 to the four words of row 3 and reads them back. Since the run-time repair of the second landing's review, row 6 takes these one-hot words and row 9 their inverse in place of the checkerboard, and row 3 is no longer written. Since the repair for two-core CI (N4), only row 6 is written and read, each one-hot word over its complement, so every output path reads both values and every column of row 6 flips. Reads of both values in every column come from the column and pattern benches at every corner.
      - array bench, counted in ``errors``
      - CI run at commit f809ca8: counted in the array bench's errors, 0 at tt, ff_hot and fs_hot
    * - S3
@@ -231,6 +231,6 @@ A review of the third landing read the landed netlists, model, benches, self-tes
    * - N4
      - CI at 226 CPU-minutes on a quiet machine would take about 113 minutes on a two-core machine, at the 120-minute limit after which nothing lands, and 304 CPU-minutes with other jobs beside it would pass it.
      - high
-     - The array bench drops the writes of row 9 and the write, write, read on row 10, which the one-hot writes of row 6 cover, and runs 14 cycles in place of 21. The access sequence runs 7 cycles in place of 9, with one write of 1010 over 0101 after an idle cycle that carries 0101 on the data pins, and the pin-hold and mismatch rows run its first five cycles, which hold the write and both reads back. The offset bench bisects in ten trials in place of fourteen.
+     - The array bench writes the one-hot words of row 6 and reads them back in 10 cycles in place of 21, dropping the writes and reads of row 9 and the write, write, read on row 10, which the back-to-back writes of row 6 cover. The access sequence runs 7 cycles in place of 9, with one write of 1010 over 0101 after an idle cycle that carries 0101 on the data pins, and the pin-hold and mismatch rows run its first five cycles, which hold the write and both reads back. Both whole-macro benches end 50 ns after the falling edge at which their last read is sampled, in place of 500 ns. The offset bench bisects in ten trials of 1 ns steps in place of fourteen of 0.5 ns, and the column bench takes a 2 ns step in place of 1 ns.
      - the changed array and access sequences at all five corners outside CI, with 200 ns of setup and of hold; the mismatch samples of the access rows; ``time bash .ci/run`` on a clean clone, recorded in the CI run-time record
-     - The 14-cycle array run read no wrong bit and disturbed no cell at all five corners, with the timing figures of the 21-cycle run (select margin at least 460.4 ns, SAE margin at least 4.271 ns, recovery at least 176.9 ns). The 7-cycle access sequence read no wrong bit at all five corners with 200 ns of setup and of hold, access 141.8 ns at ss_cold. Two mismatch samples of its first five cycles at ss_cold and at sf_cold read no wrong bit, access 141.6 to 159.3 ns at ss_cold. The planted SAE pull-up fault gives 402.5 ns of access at ss_cold on the 7-cycle sequence
+     - The 10-cycle array run read no wrong bit and disturbed no cell at all five corners, with the timing figures of the 21-cycle run (select margin at least 460.4 ns, SAE margin at least 4.271 ns, recovery at least 176.5 ns). The 7-cycle access sequence read no wrong bit at all five corners with 200 ns of setup and of hold, access 141.8 ns at ss_cold, and two mismatch samples of its first five cycles at ss_cold and at sf_cold read no wrong bit (access 141.6 to 159.3 ns at ss_cold). The planted SAE pull-up fault gives 402.5 ns of access at ss_cold on the 7-cycle sequence. The offset bench's 1 ns step gave the offsets of the 0.5 ns step in all 20 samples, and the column bench's 2 ns step moved the swing at SAE by at most 0.5% of VDD. A 10 ns step was tried again on both whole-macro benches and stopped runs (the note on the cold array runs). These runs are ``signoff sim`` runs on the working tree before the commit that lands them; the CI run is recorded in the paragraph below

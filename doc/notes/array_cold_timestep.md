@@ -67,3 +67,7 @@ Whole array runs (29 cycles), analysis time or the instant of the stop:
 The access bench with reltol 1e-3 and its 5 ns step ran through at ss_cold in 279 s (access time 143.02 ns against 141.65 ns in CI), at ff_hot with 200 ns of hold, at tt and 0.40 V and at ss_cold with the 500 ns clock, but its two mismatch samples at sf_cold stopped at 1.52 us and 2.32 us. With reltol 1e-4, rshunt 1e12 and a 10 ns step it stopped at ss_cold at 3.18 us, as before. Where they ran through, the faster settings moved the rows' figures little: at tt reltol 1e-3 read an SAE margin of 11.47 ns against 11.92 ns and a recovery of 453.9 ns against 456.2 ns, and at ff_hot an SAE margin of 4.22 ns against 4.27 ns, with no wrong bit and no disturbed cell.
 
 No faster setting runs through every whole-macro run of the rows, so the options stay as they were. The array bench was shortened instead: row 6 now takes the one-hot words 0001, 0010, 0100 and 1000 and row 9 their inverse, each written over its complement, in place of the checkerboard on those rows and the one-hot words on row 3, so that every cell of both rows still flips and crossed data bits or a stuck mux select still show, in 21 cycles in place of 29. With the 10 ns step this sequence ran through at tt, sf_cold, fs_hot and ff_hot (989 to 1053 s of analysis, `signoff sim signoff/kunzite.toml array --corner C --samples 0` in the working tree) but stopped at ss_cold at 14.18 us, as a read completed, under the settings that CI had used for the 29 cycles. Those settings are therefore no guard against these stops either, and any change of netlist or sequence can meet one. With a 5 ns maximum step, which the access bench already takes for the same kind of stop, the 21 cycles ran through at all five corners in 966 to 1041 s of analysis, with no wrong bit and no disturbed cell, and the timing figures of the 29-cycle CI run within 2 ns (select margin 460.23 ns at ss_cold, SAE margin 4.271 ns at ff_hot) except the SAE margin at sf_cold, 31.8 ns against 25.5 ns, and at ss_cold, 98.2 ns against 69.9 ns; which reads of the 29 cycles gave the lower figures was not traced. The array bench takes the 21 cycles and the 5 ns step. A later try at faster options would have to find the device or node behind the first NaN iterate, for example by stepping a failing deck one iterate at a time through ngspice's shared library.
+
+## The 10 ns step on the shorter sequences
+
+Once the array bench was cut to 14 cycles and the access sequence to 7, both were run again with the 10 ns step, outside CI (`signoff sim signoff/kunzite.toml array --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`, and the access bench at the five corners with its pin-hold, mismatch and stretch points, on the files of commit 11c90aa with the step changed). The array ran through at tt, ff_hot, sf_cold and fs_hot and stopped at ss_cold at 10.18 us. The access sequence ran through at all five corners and with 200 ns of hold, but its first mismatch sample at ss_cold stopped at 5.18 us and its second at sf_cold at 56 ns, in the idle cycle after the start. Every stop named `xdut.xctl.clkb` again. Both benches keep the 5 ns step.
