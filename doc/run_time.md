@@ -1,26 +1,33 @@
 # CI run time
 
-The last CI run, of commit 9c2207d on 2026-12-23, took 34 min 57 s (2097 s) of wall time for the whole of `.ci/run` on eight cores (10:55 to 11:30), from a clean clone with an empty HOME, and 226 CPU-minutes (225.5 min user and 0.9 min system, as `time bash .ci/run` printed them), under the 60 minutes and the 300 CPU-minutes allowed and under the 240 CPU-minutes aimed at. The planted faults passed 3 of 3 (372 s). `make test` took 2094 s of it. The macro's run ended SIGNOFF PASS, and the drawn column's SIGNOFF PASS.
+The last CI run, of commit 9aa63fa on 2026-12-23, took 33 min 46 s (2026 s) of wall time for the whole of `.ci/run` on eight cores (18:45 to 19:19), from a clean clone with an empty HOME, and 209.7 CPU-minutes (208.6 min user and 1.1 min system, as `time bash .ci/run` printed them). That is under the 60 minutes of wall time, but over the 200 CPU-minutes that keep CI within its 120 minutes on a two-core machine, so the CPU budget stands open in the pending list. `make test` took 2022 s of it. The macro's run and the drawn column's run ended SIGNOFF PASS, and the planted faults passed 3 of 3 (391 s) and 1 of 1.
+
+On a two-core machine the same work implies about 105 minutes (the CPU-minutes over two), and no less than the longest single run, an array run of about 11 minutes, so the two cores stay busy to the end: signoff starts the array runs first, as the specification's rows come first, and the short benches fill in behind them. The estimate assumes the CPU time per run of this eight-core machine under a full load. The array run at tt alone on the otherwise idle machine, right after the CI run, took 564.8 s of analysis and 577.4 s of user CPU (`signoff sim signoff/kunzite.toml array --corner tt -j 1` on commit 9aa63fa), against 636.5 s of analysis in CI, so runs sharing fewer cores take about 11% less CPU here, and two cores would see somewhat less than the figure above.
 
 | part | runs | wall time of the runs, summed (s) |
 |---|---|---|
-| array bench, five corners (21 cycles, 5 ns step, default trtol) | 5 | 4772 (909 to 993 s of analysis each) |
-| access bench: access time and pin setup at ss_cold, pin hold at ss_cold and ff_hot, four mismatch samples, two stretch points | 9 | 3654 (283 to 473 s each) |
-| leakage bench at ff_hot, two macros, mismatch-free and five seeds | 6 | 1168 |
-| column bench, five corners and 20 samples at ss_cold | 25 | 714 |
-| sense-amplifier offset, 20 samples | 20 | 764 |
-| decode bench at tt, ss_cold and ff_hot | 3 | 454 |
-| energy bench at tt | 1 | 270 |
-| write and snm benches, 50 samples at five corners each | 500 | 430 |
-| output, startup and high-sigma benches | 11 | 99 |
+| array bench, five corners (10 cycles, 5 ns step, default trtol) | 5 | 3194 (602 to 664 s of analysis each) |
+| access bench: access time and pin setup at ss_cold (7 cycles), pin hold at ss_cold and ff_hot and four mismatch samples (5 cycles each), two stretch points | 9 | 3085 (268 to 435 s of analysis each) |
+| leakage bench at ff_hot, two macros, mismatch-free and five seeds | 6 | 1592 |
+| pattern bench of the drawn column (its own configuration), five corners and five samples at sf_cold | 10 | 1429 (62 to 89 s of analysis each) |
+| model bench, five corners (its own CPU time) | 5 | 1022 (199 to 210 s each) |
+| decode bench at tt, ss_cold and ff_hot | 3 | 759 |
+| column bench, five corners and 20 samples at ss_cold (2 ns step) | 25 | 624 |
+| sense-amplifier offset, 20 samples (ten trials at a 1 ns step) | 20 | 536 |
+| write and snm benches, 50 samples at five corners each | 500 | 573 |
+| energy bench at tt | 1 | 366 |
+| output, startup and high-sigma benches | 11 | 140 |
+| planted faults (access time at ss_cold, shifter start-up at five corners, self-test logic) | | 391 |
 
-The run before it, of commit f17df41 with the 29-cycle array bench and a 10 ns step, took 48 min 26 s and 318 CPU-minutes, with the array's runs at 1466 to 1568 s of analysis and the access runs at 366 to 586 s.
+The wall time of each run is taken from its run folder (deck written to log last written) under eight workers, with the column's configuration on a ninth beside them, so it is above the run's own CPU time. The self-test bench and the flow are command benches whose time is not split here.
 
-The wall time of each run is taken from its run folder (deck written to log last written) under eight workers, so it is somewhat above the run's own CPU time. The model bench, the self-test bench and the flow are command benches, whose time is not split here; the model bench took about 3 to 4 minutes a corner. The column's own configuration runs on one worker beside the macro's run, and the planted faults run after every row has ended.
+The run before it, of commit 11c90aa, had the 14-cycle array bench, the access sequence ending 500 ns after its last sample, the offset bench at a 0.5 ns step and the column bench at 1 ns. It took 35 min 17 s and 218.0 CPU-minutes (217.0 user and 1.1 system), with SIGNOFF PASS for both configurations and the faults 3 of 3. Its array runs took 750 to 809 s of analysis.
+
+The CPU time of the same bench moves from run to run on this machine by more than the last cuts saved. Benches that did not change between the runs at 11c90aa and 9aa63fa took 9 to 28% longer in the second (leakage 1459 to 1592 s, decode 623 to 759 s, energy 317 to 366 s, write and snm 468 to 573 s), and the run at 9c2207d before them read 1168 s, 454 s and 270 s for the same three. Those three benches took 1.36 to 1.67 times as long as in the run at 9c2207d. The CPU-minutes of one CI run are therefore a noisy measure of a change, and the budget needs a margin of its own.
 
 ## Where the CPU goes
 
-Whole-macro runs cost about 35 to 50 s of CPU per simulated microsecond, so their cost is set by their cycles. One whole-macro array run a corner carries function and the select, SAE and recovery timing, and the access bench (9 cycles) runs only where its rows need it: access time and pin setup at ss_cold in one run, pin hold at ss_cold and ff_hot, two mismatch samples at ss_cold and at sf_cold, and the two stretch points. The array bench went from 45 to 29 cycles by writing and reading the checkerboard on rows 6 and 9 only, since the access bench reads the first and last rows and the decode bench drives every row's lines at three corners, and then to 21 cycles by putting the one-hot words of row 3 on rows 6 and 9 in place of the checkerboard (the note on the cold array runs).
+Whole-macro runs cost about 40 to 65 s of CPU per simulated microsecond on this machine, nearly the same for a write, a read or an idle cycle, since the 5 ns maximum step sets most of their time points, so their cost is set by their cycles. One whole-macro array run a corner carries function and the select, SAE and recovery timing, and the access bench runs only where its rows need it: access time and pin setup at ss_cold on its whole sequence of 7 cycles, pin hold at ss_cold and ff_hot and two mismatch samples at ss_cold and at sf_cold on its first five cycles, which hold its write and both reads back, and the two stretch points. The array bench went from 45 to 29 cycles by writing and reading the checkerboard on rows 6 and 9 only, since the access bench reads the first and last rows and the decode bench drives every row's lines at three corners, then to 21 cycles with the one-hot words on rows 6 and 9, and then to 10 cycles with the one-hot words of row 6 alone, since the column and pattern benches read both values in every column at every corner. Both whole-macro benches end 50 ns after the falling edge at which their last read is sampled.
 
 ## Faster settings tried
 
@@ -39,5 +46,7 @@ Copies of the array and access decks of the CI run at commit f17df41, run outsid
 | d8e4cea | 46 min 39 s, 280 CPU-minutes | the repairs of the second landing's review: timing rows on the array bench, array trimmed to 29 cycles, access bench at a 5 ns step on 10 cycles, leakage bench with two macros, decode bench at three corners, high-sigma bench. The array run at tt stopped with 'Timestep too small' at 2.53 us, so the run ended SIGNOFF FAIL; a whole run would have taken about 17 CPU-minutes more |
 | f17df41 | 48 min 26 s (2906 s), 318 CPU-minutes | array bench at the default trtol, access time and pin setup from one access run, access sequence of 9 cycles |
 | 9c2207d | 34 min 57 s (2097 s), 226 CPU-minutes | array bench on 21 cycles with the one-hot words on rows 6 and 9 and a 5 ns step; datasheet currents regenerated |
+| 11c90aa | 35 min 17 s (2117 s), 218.0 CPU-minutes | array bench on 14 cycles, access sequence of 7 cycles with the pin-hold and mismatch rows on its first five, offset bisection in ten trials, model composed of block runs, floating-bitline write row on the pattern bench |
+| 9aa63fa | 33 min 46 s (2026 s), 209.7 CPU-minutes | array bench on 10 cycles, whole-macro runs ending 50 ns after their last sample, offset bench at a 1 ns step, column bench at a 2 ns step |
 
 The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs and the note on pin setup and hold.
