@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +34,7 @@ ROWS = 16
 READ_ADDRESSES = (0, 15 * stimulus.WORDS)
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ICARUS_TIMEOUT = 120
+LIMITS = ROOT / "signoff" / "kunzite.limits.toml"
 
 
 STEPS = ["WORDLINE", "SAE", "SENSE", "MUX", "LATCH", "OPEN", "SHIFT", "PRECHARGE"]
@@ -221,8 +223,20 @@ def need(measures, name, deck):
     return value
 
 
-def preamble(title, setting):
-    return [title, f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}", f".include {STDCELL}"]
+def preamble(title, setting, at_fit=True):
+    """Deck head; block runs take the fit's supply and temperature in place of the run's own."""
+    lines = [title, f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}", f".include {STDCELL}"]
+    if at_fit:
+        lines += [f".temp {setting['FIT_TEMP']}", f".param vdd={setting['FIT_VDD']}"]
+    return lines
+
+
+def fit_point(corner):
+    """Supply and temperature of the corner's own fit, which the datasheet gives for its whole process."""
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == corner:
+            return float(entry["vdd"]), float(entry["temp"])
+    raise BenchError(f"{LIMITS.relative_to(ROOT)} has no corner {corner}")
 
 
 def column_instance(name, supply, wbl, wblb, wcs, rbl, rblb, pre_b, sae, rden, rwl, wwl):
@@ -540,7 +554,7 @@ def output_deck(setting):
 def macro_deck(setting):
     """The whole macro with the drawn column, Q loaded with 10 fF, two reads from .ic cell states."""
     sequence, contents = read_sequence()
-    lines = preamble("* Model bench: whole-macro read", setting)
+    lines = preamble("* Model bench: whole-macro read", setting, at_fit=False)
     lines += [".include levels.sp", f".include {ROOT / 'cells' / 'wire_loads.sp'}", ".param tclk=1u", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
               "xdut clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 oe q0 q1 q2 q3 vdd vddh 0 kunzite_sram",
               "cq0 q0 0 10f", "cq1 q1 0 10f", "cq2 q2 0 10f", "cq3 q3 0 10f"]
@@ -611,8 +625,8 @@ def check_model_timing(model):
 
 
 def fit(folder, setting):
-    """Parameters of the model from the block runs at this corner."""
-    temp, vdd = setting["SIGNOFF_TEMP"], setting["SIGNOFF_VDD"]
+    """Parameters of the model from the block runs at the fit point."""
+    temp, vdd = setting["FIT_TEMP"], setting["FIT_VDD"]
 
     stack = run_ngspice(folder, "stack", stack_deck(setting))
     supplies = [need(stack, f"supply{index}_v", "stack") for index in (1, 2, 3)]
@@ -715,13 +729,15 @@ def read_figures(folder, name, sequence, bits, columns):
 def main():
     try:
         setting = environment()
+        setting["FIT_VDD"], setting["FIT_TEMP"] = fit_point(setting["SIGNOFF_CORNER"])
         folder = Path(setting["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
-        print(f"model: corner {setting['SIGNOFF_CORNER']}, VDD {setting['SIGNOFF_VDD']} V, {setting['SIGNOFF_TEMP']} C", flush=True)
+        print(f"model: corner {setting['SIGNOFF_CORNER']}, VDD {setting['SIGNOFF_VDD']} V, {setting['SIGNOFF_TEMP']} C, "
+              f"fit at {setting['FIT_VDD']} V and {setting['FIT_TEMP']} C", flush=True)
 
         parameters, trip = fit(folder, setting)
         corner = {"corner": setting["SIGNOFF_CORNER"], "vdd": setting["SIGNOFF_VDD"], "temp": setting["SIGNOFF_TEMP"],
-                  "vddh": setting["SIGNOFF_VDDH"]}
+                  "vddh": setting["SIGNOFF_VDDH"], "fit_vdd": setting["FIT_VDD"], "fit_temp": setting["FIT_TEMP"]}
         (folder / "fitted.json").write_text(json.dumps({"setting": corner, "parameters": parameters}, indent=1) + "\n")
         model = run_model(folder, parameters, setting["SIGNOFF_VDD"], setting["SIGNOFF_TEMP"])
         check_model_timing(model)
