@@ -8,8 +8,9 @@ import re
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -19,22 +20,26 @@ from readout import ReadoutError  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 ZERO_CELSIUS = 273.15
-# Current that defines the read stack's threshold; the model's I_SPECIFIC
-I_SPECIFIC = 100e-9
+# Mobility goes as T^-1.5, so the drive scale (mobility times UT squared) goes as T^0.5.
+MOBILITY_EXPONENT = 1.5
+# The block runs sit at the ends of the supply and temperature range, so that one fit serves a process
+# everywhere in it. Each block deck holds one copy of its block for each supply.
+FIT_SUPPLIES = (0.45, 0.55)
+FIT_TEMPS = (0.0, 70.0)
+COPIES = tuple(range(1, len(FIT_SUPPLIES) + 1))
+# Reference point of the fitted parameters
+V_FIT, T_FIT = 0.50, 27.0
 # Sense offset, 3 sigma of the offset bench's 20 samples at ss_cold (sigma 10.3 mV)
 SENSE_OFFSET = 3 * 10.3e-3
-# Threshold shift with temperature, not fitted since each corner has one temperature
-VT_TEMPCO = -0.8e-3
-TRIP_TEMPCO = 0.0
-SUPPLY_STEP = 0.05
 TEST_CURRENT = 500e-9
-# Swing, as a share of VDD, that the column deck develops before SAEW
+# Swing, as a share of VDD, that the column deck develops before SAEW. Where the swing at SAEW passes
+# it by more than SWING_TOLERANCE, the rail reaches half VDD mostly by itself, so the deck runs again
+# with SAEW earlier.
 DEVELOP_SWING = 0.2
+SWING_TOLERANCE = 0.25
 ROWS = 16
-READ_ADDRESSES = (0, 15 * stimulus.WORDS)
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ICARUS_TIMEOUT = 120
-LIMITS = ROOT / "signoff" / "kunzite.limits.toml"
 
 
 STEPS = ["WORDLINE", "SAE", "SENSE", "MUX", "LATCH", "OPEN", "SHIFT", "PRECHARGE"]
@@ -44,76 +49,109 @@ class BenchError(Exception):
     pass
 
 
-# fits
+# laws and fits
 
 def thermal_voltage(temp):
     return BOLTZMANN_OVER_Q * (temp + ZERO_CELSIUS)
 
 
-def read_current(vdd, temp, vt, slope):
-    """The model's read-stack law at its own fit temperature."""
-    ut = thermal_voltage(temp)
-    return I_SPECIFIC * math.exp((vdd - vt) / (slope * ut)) * (1 - math.exp(-vdd / ut))
+def log_drive(vdd, temp, vt, slope, tempco):
+    """log of (T / T_FIT)^(2 - m) ln^2(1 + exp((V - VT(T)) / (2 n UT))), the current of a device group with its
+    gate at V, from subthreshold (exp((V - VT) / (n UT))) into strong inversion ((V - VT)^2)."""
+    x = (vdd - vt - tempco * (temp - T_FIT)) / (2 * slope * thermal_voltage(temp))
+    if x < -15:
+        soft = x
+    elif x > 30:
+        soft = math.log(x)
+    else:
+        soft = math.log(math.log1p(math.exp(x)))
+    return (2 - MOBILITY_EXPONENT) * math.log((temp + ZERO_CELSIUS) / (T_FIT + ZERO_CELSIUS)) + 2 * soft
 
 
-def fit_read_stack(supplies, currents, temp):
-    """(VT, n) of I = I_SPECIFIC exp((V - VT) / (n UT)) (1 - exp(-V / UT)), least squares in log current."""
-    if len(supplies) != len(currents) or len(supplies) < 2:
-        raise BenchError("the read-stack fit needs at least two supplies, each with its current")
-    if any(not math.isfinite(value) or value <= 0 for value in currents):
-        raise BenchError(f"the read-stack currents must be positive: {currents}")
-    if len(set(supplies)) != len(supplies):
-        raise BenchError("the read-stack supplies must differ")
-    ut = thermal_voltage(temp)
-    points = [(vdd, math.log(current / (I_SPECIFIC * (1 - math.exp(-vdd / ut))))) for vdd, current in zip(supplies, currents)]
-    mean_v = sum(v for v, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    gain = sum((v - mean_v) * (y - mean_y) for v, y in points) / sum((v - mean_v) ** 2 for v, _ in points)
-    if gain <= 0:
-        raise BenchError("the read-stack current does not rise with the supply")
-    slope = 1 / (gain * ut)
-    vt = mean_v - mean_y / gain
-    return vt, slope
+def read_current(current, vt, slope, tempco, vdd, temp):
+    """The read stack's current at vdd and temp from its current at V_FIT and T_FIT."""
+    return current * math.exp(log_drive(vdd, temp, vt, slope, tempco) - log_drive(V_FIT, T_FIT, vt, slope, tempco))
 
 
-def step_delay(delay, slope, vdd, temp, v_fit, t_fit, vt):
-    """A step's delay at vdd and temp from its delay at the fit point, as C V / I with the step's own slope."""
-    def current(supply, celsius):
-        ut = thermal_voltage(celsius)
-        return math.exp((supply - vt - VT_TEMPCO * (celsius - t_fit)) / (slope * ut)) * (1 - math.exp(-supply / ut))
-    return delay * (vdd / v_fit) * current(v_fit, t_fit) / current(vdd, temp)
+def step_delay(delay, vt, slope, tempco, vdd, temp):
+    """A step's delay at vdd and temp from its delay at V_FIT and T_FIT, as C V / I with the step's own law."""
+    return delay * (vdd / V_FIT) * math.exp(log_drive(V_FIT, T_FIT, vt, slope, tempco) - log_drive(vdd, temp, vt, slope, tempco))
 
 
-def fit_step(supplies, delays, temp):
-    """(delay at the middle supply, n) of a step whose delay goes as V / (exp(V / (n UT)) (1 - exp(-V / UT))).
-
-    n is the least-squares slope in log delay. The delay is the one run at the middle supply, since the
-    law bends away from the runs at the outer supplies at the cold corners.
-    """
-    if len(supplies) != len(delays) or len(supplies) < 2 or len(set(supplies)) != len(supplies):
-        raise BenchError("a step fit needs at least two distinct supplies, each with its delay")
-    if any(not math.isfinite(value) or value <= 0 for value in delays):
-        raise BenchError(f"a step's delays must be positive: {delays}")
-    ut = thermal_voltage(temp)
-    points = [(vdd, math.log(delay / vdd) + math.log(1 - math.exp(-vdd / ut))) for vdd, delay in zip(supplies, delays)]
-    mean_v = sum(v for v, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    gain = sum((v - mean_v) * (y - mean_y) for v, y in points) / sum((v - mean_v) ** 2 for v, _ in points)
-    if gain >= 0:
-        raise BenchError(f"a step's delay does not fall as the supply rises: {delays}")
-    middle = sorted(supplies)[len(supplies) // 2]
-    return delays[supplies.index(middle)], -1 / (gain * ut)
+# Start points and bounds of (VT, n, VT tempco)
+LAW_STARTS = [(vt, slope, -1e-3) for vt in (0.15, 0.3, 0.45, 0.6) for slope in (1.2, 2.0, 3.5)]
+LAW_BOUNDS = ((-0.5, 1.5), (0.7, 8.0), (-6e-3, 6e-3))
+LAW_STEPS = (1e-5, 1e-5, 1e-8)
 
 
-def fit_line(supplies, levels):
-    """(level at the middle supply, slope) of a least-squares line."""
-    if len(supplies) != len(levels) or len(supplies) < 2 or len(set(supplies)) != len(supplies):
-        raise BenchError("a line fit needs at least two distinct supplies, each with its level")
-    mean_v = sum(supplies) / len(supplies)
-    mean_y = sum(levels) / len(levels)
-    slope = sum((v - mean_v) * (y - mean_y) for v, y in zip(supplies, levels)) / sum((v - mean_v) ** 2 for v in supplies)
-    middle = sorted(supplies)[len(supplies) // 2]
-    return mean_y + slope * (middle - mean_v), slope
+def fit_law(points, values, kind):
+    """(value at V_FIT and T_FIT, VT, n, VT tempco, largest misfit) of a step delay (kind "delay", C V / I) or of
+    the read current (kind "current", I), least squares in log over (supply, temperature) points.
+
+    The value at the reference point is the mean of the log misfits, so Levenberg-Marquardt searches VT, n and
+    the tempco alone, from a few start points. In deep subthreshold VT and the scale trade off exactly, and
+    every such pair gives the same law inside the fitted range."""
+    if len(points) != len(values) or len(points) < 4:
+        raise BenchError("a law fit needs at least four (supply, temperature) points, each with its value")
+    if len({(vdd, temp) for vdd, temp in points}) != len(points) or len({temp for _, temp in points}) < 2:
+        raise BenchError(f"a law fit needs distinct points at two temperatures at least: {points}")
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise BenchError(f"a law fit needs positive values: {values}")
+    power, sign = {"delay": (1, -1), "current": (0, 1)}[kind]
+    measured = numpy.array([math.log(value) - power * math.log(vdd) for (vdd, _), value in zip(points, values)])
+
+    def misfit(theta):
+        law = numpy.array([sign * log_drive(vdd, temp, *theta) for vdd, temp in points])
+        raw = measured - law
+        return raw - raw.mean(), raw.mean()
+
+    lower, upper = numpy.array(LAW_BOUNDS).T
+    best = None
+    for start in LAW_STARTS:
+        theta = numpy.array(start)
+        residual, _ = misfit(theta)
+        cost, damping = residual @ residual, 1e-3
+        for _ in range(300):
+            jacobian = numpy.empty((len(points), 3))
+            for index, step in enumerate(LAW_STEPS):
+                moved = theta.copy()
+                moved[index] += step
+                jacobian[:, index] = (misfit(moved)[0] - residual) / step
+            normal = jacobian.T @ jacobian
+            gradient = jacobian.T @ residual
+            try:
+                change = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal) + 1e-12), -gradient)
+            except numpy.linalg.LinAlgError:
+                break
+            trial = numpy.clip(theta + change, lower, upper)
+            trial_residual, _ = misfit(trial)
+            trial_cost = trial_residual @ trial_residual
+            if trial_cost < cost:
+                converged = cost - trial_cost < 1e-14
+                theta, residual, cost, damping = trial, trial_residual, trial_cost, damping / 3
+                if converged:
+                    break
+            else:
+                damping *= 4
+                if damping > 1e10:
+                    break
+        if best is None or cost < best[0]:
+            best = (cost, theta)
+    theta = [float(value) for value in best[1]]
+    residual, offset = misfit(numpy.array(theta))
+    value = math.exp(offset + power * math.log(V_FIT) + sign * log_drive(V_FIT, T_FIT, *theta))
+    return value, theta[0], theta[1], theta[2], float(numpy.expm1(numpy.abs(residual)).max())
+
+
+def fit_plane(points, levels):
+    """(level at V_FIT and T_FIT, slope in supply, slope in temperature) of a least-squares plane."""
+    if len(points) != len(levels) or len(points) < 3:
+        raise BenchError("a plane fit needs at least three (supply, temperature) points, each with its level")
+    if len({vdd for vdd, _ in points}) < 2 or len({temp for _, temp in points}) < 2:
+        raise BenchError(f"a plane fit needs two supplies and two temperatures at least: {points}")
+    matrix = numpy.array([(1.0, vdd - V_FIT, temp - T_FIT) for vdd, temp in points])
+    solution = numpy.linalg.lstsq(matrix, numpy.array(levels), rcond=None)[0]
+    return tuple(float(value) for value in solution)
 
 
 def bitline_capacitance(current, start, stop, span):
@@ -194,7 +232,8 @@ def read_timing(waves, reads, tclk, vdd, vddh, bits, columns):
 # runs
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDH", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDH", "SIGNOFF_CORNER",
+             "SIGNOFF_PROCESS"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"unset: {' '.join(missing)}")
@@ -223,20 +262,12 @@ def need(measures, name, deck):
     return value
 
 
-def preamble(title, setting, at_fit=True):
-    """Deck head; block runs take the fit's supply and temperature in place of the run's own."""
+def preamble(title, setting, temp=None):
+    """Deck head. A block run sets its own temperature after the header's, which is the run's."""
     lines = [title, f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}", f".include {STDCELL}"]
-    if at_fit:
-        lines += [f".temp {setting['FIT_TEMP']}", f".param vdd={setting['FIT_VDD']}"]
+    if temp is not None:
+        lines += [f".temp {temp:g}"]
     return lines
-
-
-def fit_point(corner):
-    """Supply and temperature of the corner's own fit, which the datasheet gives for its whole process."""
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
-        if entry["name"] == corner:
-            return float(entry["vdd"]), float(entry["temp"])
-    raise BenchError(f"{LIMITS.relative_to(ROOT)} has no corner {corner}")
 
 
 def column_instance(name, supply, wbl, wblb, wcs, rbl, rblb, pre_b, sae, rden, rwl, wwl):
@@ -253,20 +284,20 @@ def cell_states(name, states, supply):
 
 
 def supplies_lines():
-    return [f".param supply1={{vdd-{SUPPLY_STEP}}} supply2={{vdd}} supply3={{vdd+{SUPPLY_STEP}}}",
-            "vsupply1 s1 0 {supply1}", "vsupply2 s2 0 {supply2}", "vsupply3 s3 0 {supply3}"]
+    levels = " ".join(f"supply{index}={supply:g}" for index, supply in zip(COPIES, FIT_SUPPLIES))
+    return [f".param {levels}"] + [f"vsupply{index} s{index} 0 {{supply{index}}}" for index in COPIES]
 
 
-def stack_deck(setting):
-    """Read-stack current of row 0 at three supplies, bitlines held at the supply."""
-    lines = preamble("* Model bench: read-stack current", setting) + supplies_lines()
-    for index in (1, 2, 3):
+def stack_deck(setting, temp):
+    """Read-stack current of row 0 at each fit supply, bitlines held at the supply."""
+    lines = preamble("* Model bench: read-stack current", setting, temp) + supplies_lines()
+    for index in COPIES:
         supply = f"s{index}"
         lines += [f"vbitline{index} {supply} rbl{index} 0"]
         lines += column_instance(f"stack{index}", supply, supply, supply, "0", f"rbl{index}", supply, supply, "0", supply, {0: supply}, {})
         lines += cell_states(f"stack{index}", [0] + [1] * (ROWS - 1), f"supply{index}")
     lines += [".tran 1n 300n uic"]
-    for index in (1, 2, 3):
+    for index in COPIES:
         lines += [f".meas tran current{index} avg i(vbitline{index}) from=250n to=300n",
                   f".meas tran supply{index}_v param='supply{index}'"]
     lines += [".end"]
@@ -274,54 +305,53 @@ def stack_deck(setting):
 
 
 def capacitance_deck(setting):
-    """Bitline with its column-mux input, precharged and then discharged by a constant current."""
-    lines = preamble("* Model bench: bitline capacitance", setting)
-    lines += ["vvdd vdd 0 {vdd}",
-              "vpre pre_src 0 pwl(0 0 100n 0 102n {vdd})",
+    """Bitline with its column-mux input at V_FIT and T_FIT, precharged and then discharged by a constant current."""
+    lines = preamble("* Model bench: bitline capacitance", setting, T_FIT)
+    lines += [f".param supply={V_FIT:g}", "vvdd vdd 0 {supply}",
+              "vpre pre_src 0 pwl(0 0 100n 0 102n {supply})",
               "xpre pre_b pre_src vdd 0 sg13g2_buf_4",
               f"isink rbl 0 pwl(0 0 150n 0 151n {TEST_CURRENT})"]
     lines += column_instance("load", "vdd", "vdd", "vdd", "0", "rbl", "rblb", "pre_b", "0", "0", {}, {})
     lines += ["xmux rbl rblb vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd out outb vdd 0 column_mux"]
-    lines += cell_states("load", [index % 2 for index in range(ROWS)], "vdd")
+    lines += cell_states("load", [index % 2 for index in range(ROWS)], "supply")
     lines += [".tran 1n 300n uic",
-              ".meas tran start when v(rbl)='0.9*vdd' fall=1 td=150n",
-              ".meas tran stop when v(rbl)='0.5*vdd' fall=1 td=150n",
-              ".meas tran span_v param='0.4*vdd'",
+              ".meas tran start when v(rbl)='0.9*supply' fall=1 td=150n",
+              ".meas tran stop when v(rbl)='0.5*supply' fall=1 td=150n",
+              ".meas tran span_v param='0.4*supply'",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def trip_deck(setting):
-    """Write trip point of row 0 at three supplies: WBL ramps down at 10 mV/us while the cell holds Q high."""
-    lines = preamble("* Model bench: write trip point", setting) + supplies_lines()
-    for index in (1, 2, 3):
+def trip_deck(setting, temp):
+    """Write trip point of row 0 at each fit supply: WBL ramps down at 10 mV/us while the cell holds Q high."""
+    lines = preamble("* Model bench: write trip point", setting, temp) + supplies_lines()
+    for index in COPIES:
         supply = f"s{index}"
         lines += [f"vwbl{index} wbl{index} 0 pwl(0 {{supply{index}}} 2u {{supply{index}}} '2u+(supply{index}+0.1)*100u' -0.1)"]
         lines += column_instance(f"trip{index}", supply, f"wbl{index}", supply, supply, supply, supply, supply, "0", "0", {}, {0: supply})
         lines += cell_states(f"trip{index}", [1] + [0] * (ROWS - 1), f"supply{index}")
-    lines += [".tran 50n 80u uic"]
-    for index in (1, 2, 3):
+    lines += [f".tran 50n {round(2 + (max(FIT_SUPPLIES) + 0.1) * 100) + 2}u uic"]
+    for index in COPIES:
         lines += [f".meas tran trip{index} find v(wbl{index}) when v(xtrip{index}.q0)=v(xtrip{index}.qb0)",
                   f".meas tran supply{index}_v param='supply{index}'"]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_sequence():
-    """Idle, then reads of row 0 (1111) and row 15 (0000) at word 0, so that Q moves both ways."""
+# Whole-macro read: CLK rises SETTLE after the start and falls half a cycle later, and the run ends
+# WINDOW after the falling edge.
+SETTLE = 250e-9
+WINDOW = 300e-9
+READ_ADDRESS = 0
+READ_DATA = 0b1010
+
+
+def read_contents():
+    """Checkerboard cells with READ_DATA at READ_ADDRESS."""
     contents = {address: stimulus.checkerboard(address // stimulus.WORDS, address % stimulus.WORDS)
                 for address in range(ROWS * stimulus.WORDS)}
-    contents[READ_ADDRESSES[0]] = 0b1111
-    contents[READ_ADDRESSES[1]] = 0b0000
-    sequence = stimulus.Sequence(contents)
-    sequence.idle()
-    for address in READ_ADDRESSES:
-        sequence.read(address)
-    return sequence, contents
-
-
-def read_list(sequence):
-    return [(read["cycle"], read["address"] // stimulus.WORDS, read["data"]) for read in sequence.reads]
+    contents[READ_ADDRESS] = READ_DATA
+    return contents
 
 
 def supply_levels(index):
@@ -359,14 +389,14 @@ def control_loads(index):
     return lines
 
 
-def control_deck(setting):
-    """The control of a read at three supplies: RWL after the rising edge, SAE after the falling edge, and
+def control_deck(setting, temp):
+    """The control of a read at each fit supply: RWL after the rising edge, SAE after the falling edge, and
     PRE_B after the last DONE, with the control bench's loads and the row's read gates on RWL."""
-    lines = preamble("* Model bench: control of a read", setting) + supplies_lines()
+    lines = preamble("* Model bench: control of a read", setting, temp) + supplies_lines()
     lines += ["vvddh vddh 0 {vddh}",
               pwl("vclk", "clk_src", [(500, True), (1000, False)], "{vddh}"),
               pwl("ven", "en_src", [(50, True)], "{vddh}")]
-    for index in (1, 2, 3):
+    for index in COPIES:
         supply, n = f"s{index}", index
         lows = " ".join([f"low_{n}"] * 11)
         lines += [
@@ -390,10 +420,10 @@ def control_deck(setting):
         ]
         lines += control_loads(n)
         lines += [f".ic v(xctl_{n}.rdh)=0 v(xctl_{n}.rdhb)={{supply{n}}}"]
-    # Run 4 us past the falling edge with CLK held low, so that a slow SAE and completion at the lowest
-    # supply of ss_cold still give figures.
-    lines += [".option trtol=20", ".tran 10n 5000n uic"]
-    for n in (1, 2, 3):
+    # Run 1 us past the falling edge with CLK held low. SAE and completion at 0.45 V and 0 C on slow
+    # transistors take about 200 ns.
+    lines += [".option trtol=20", ".tran 10n 2000n uic"]
+    for n in COPIES:
         half = f"'supply{n}/2'"
         lines += [f".meas tran supply{n}_v param='supply{n}'",
                   f".meas tran wordline{n} trig v(clk_{n}) val='vddh/2' rise=1 td=400n targ v(rwl_{n}) val={half} rise=1 td=400n",
@@ -416,15 +446,15 @@ def sense_times(develop):
     return [(round(SENSE_START + time, 1), round(SENSE_START + time + PRECHARGE_AFTER, 1)) for time in develop]
 
 
-def column_deck(setting, develop):
-    """A column at three supplies reading row 0 against 15 opposite cells into its column mux. PRE_B rises
+def column_deck(setting, temp, develop, name):
+    """A column at each fit supply reading row 0 against 15 opposite cells into its column mux. PRE_B rises
     first, RWL and the VGND enable rise next and fall as SAEW rises after the develop time of each copy, and
     PRE_B falls after SAEW, so that the run shows the sense amplifier completing the swing from a part swing
     and the bitline's recovery."""
-    lines = preamble("* Model bench: column sensing and recovery", setting) + supplies_lines()
+    lines = preamble("* Model bench: column sensing and recovery", setting, temp) + supplies_lines()
     saved = []
     stop = 0
-    for n, (fire, release) in zip((1, 2, 3), sense_times(develop)):
+    for n, (fire, release) in zip(COPIES, sense_times(develop)):
         supply, level = f"s{n}", f"{{supply{n}}}"
         stop = max(stop, release + RECOVERY_WINDOW)
         lines += [
@@ -446,23 +476,24 @@ def column_deck(setting, develop):
         lines += cell_states(f"col_{n}", [1] + [0] * (ROWS - 1), f"supply{n}")
         saved += [f"rbl_{n}", f"rblb_{n}", f"saew_{n}", f"pre_b_{n}"]
     vectors = " ".join(f"v({node})" for node in saved)
-    lines += [".meas tran supply1_v param='supply1'", ".meas tran supply2_v param='supply2'", ".meas tran supply3_v param='supply3'",
-              ".option trtol=20", f".tran 10n {stop}n uic", f".save {vectors}",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata column_waves.txt {vectors}", "quit", ".endc", ".end"]
+    lines += [f".meas tran supply{n}_v param='supply{n}'" for n in COPIES]
+    lines += [".option trtol=20", f".tran 10n {stop}n uic", f".save {vectors}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_waves.txt {vectors}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def develop_error(waves, index, vdd, fire, release):
-    """Time from SAEW at half VDD to the falling rail at DEVELOP_SWING below VDD, in seconds, of one copy."""
+    """Time from SAEW at half VDD to the pair's difference at DEVELOP_SWING of VDD, in seconds, of one copy.
+
+    The difference, not one rail, since at the fast corners both rails first fall together as RWL rises."""
     times = waves["time"]
     rises = rising_edges(times, readout.trace(waves, f"saew_{index}"), vdd / 2, fire - 5e-9, release)
     rails = [readout.trace(waves, f"{side}_{index}") for side in ("rbl", "rblb")]
-    low = [readout.value_at(times, rail, release) for rail in rails]
-    falling = rails[0] if low[0] < low[1] else rails[1]
-    drops = falling_edges(times, falling, (1 - DEVELOP_SWING) * vdd, SENSE_START * 1e-9, release)
-    if not rises or not drops:
-        raise ReadoutError(f"copy {index} shows no SAEW edge or no falling rail")
-    return drops[0] - rises[0]
+    difference = [abs(first - second) for first, second in zip(*rails)]
+    opens = rising_edges(times, difference, DEVELOP_SWING * vdd, SENSE_START * 1e-9, release)
+    if not rises or not opens:
+        raise ReadoutError(f"copy {index} shows no SAEW edge or no swing")
+    return opens[0] - rises[0]
 
 
 def column_timing(waves, index, vdd, fire, release):
@@ -493,24 +524,24 @@ def column_timing(waves, index, vdd, fire, release):
     return {"sense": resolved[0] - start, "swing": swing, "recovery": back[0] - drops[0]}
 
 
-OUTPUT_PERIOD = 2000
+OUTPUT_PERIOD = 1000
 OUTPUT_SETTLE = 500
 # (cycle, rail that falls, SAE first): reads of 1 and 0 with SAE waiting for the rail, then with the rail waiting
 OUTPUT_READS = [(1, "inb", True), (2, "in", True), (3, "inb", False), (4, "in", False)]
 
 
-def output_deck(setting):
-    """Column mux, output latch and level shifter with 10 fF at three supplies, the selected rails driven as
+def output_deck(setting, temp):
+    """Column mux, output latch and level shifter with 10 fF at each fit supply, the selected rails driven as
     in the output bench, in reads of both values where SAE comes first and where the rail comes first."""
-    lines = preamble("* Model bench: output path", setting) + supplies_lines() + ["vvddh vddh 0 {vddh}"]
+    lines = preamble("* Model bench: output path", setting, temp) + supplies_lines() + ["vvddh vddh 0 {vddh}"]
     lines += [pwl("voe", "oe_src", [(20, True)], "{vddh}")]
     sense, rails = [], {"in": [], "inb": []}
     for cycle, rail, sae_first in OUTPUT_READS:
         begin = OUTPUT_SETTLE + (cycle - 1) * OUTPUT_PERIOD
-        sense += [(begin + (100 if sae_first else 800), True), (begin + 1300, False)]
-        rails[rail] += [(begin + (200 if sae_first else 100), True), (begin + 1350, False)]
+        sense += [(begin + (100 if sae_first else 400), True), (begin + 700, False)]
+        rails[rail] += [(begin + (200 if sae_first else 100), True), (begin + 750, False)]
     stop = OUTPUT_SETTLE + len(OUTPUT_READS) * OUTPUT_PERIOD
-    for n in (1, 2, 3):
+    for n in COPIES:
         supply, level = f"s{n}", f"{{supply{n}}}"
         # The PWL gives the rail's fall as a rising source, since a falling rail is the only edge that carries data.
         lines += [f"* copy {n}",
@@ -533,7 +564,7 @@ def output_deck(setting):
                   f"xdonen_{n} done_load_{n} done_{n} 0 0 sg13_lv_nmos w=0.15u l=0.18u",
                   f".ic v(xol_{n}.qb)={level} v(ql_{n})=0"]
     lines += [".option trtol=20", f".tran 10n {stop}n"]
-    for n in (1, 2, 3):
+    for n in COPIES:
         half, quarter = f"'supply{n}/2'", "'vddh/2'"
         lines += [f".meas tran supply{n}_v param='supply{n}'"]
         for cycle, rail, sae_first in OUTPUT_READS:
@@ -552,30 +583,50 @@ def output_deck(setting):
 
 
 def macro_deck(setting):
-    """The whole macro with the drawn column, Q loaded with 10 fF, two reads from .ic cell states."""
-    sequence, contents = read_sequence()
-    lines = preamble("* Model bench: whole-macro read", setting, at_fit=False)
-    lines += [".include levels.sp", f".include {ROOT / 'cells' / 'wire_loads.sp'}", ".param tclk=1u", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
+    """The whole macro with the drawn column and 10 fF on each Q, in one read of 1010 over output latches that
+    hold 0101, so that two Q bits rise and two fall.
+
+    The run starts from the state that an idle cycle leaves: cells, bitlines at VDD, and the read-flag, select
+    and completion latches idle. Its pins hold the read from the start, SETTLE before the rising edge."""
+    lines = preamble("* Model bench: whole-macro read", setting)
+    lines += [".include levels.sp", f".include {ROOT / 'cells' / 'wire_loads.sp'}", ".param tclk=1u",
+              f".param settle={SETTLE:g} stop='settle+0.5*tclk+{WINDOW:g}'", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
               "xdut clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 oe q0 q1 q2 q3 vdd vddh 0 kunzite_sram",
               "cq0 q0 0 10f", "cq1 q1 0 10f", "cq2 q2 0 10f", "cq3 q3 0 10f"]
-    lines += stimulus.sources(sequence) + stimulus.initial_states(contents) + stimulus.idle_hold_latch(("xdut",))
-    columns = [stimulus.column(bit, 0) for bit in range(stimulus.BITS)]
-    saved = ["q0", "q1", "q2", "q3", "clk", "xdut.sae", "xdut.rwl0", "xdut.rwl15"]
+
+    # pins through sg13g2 buffers on a VDDH supply of their own
+    high = {"EN", "OE"} | {f"A{bit}" for bit in range(6) if (READ_ADDRESS >> bit) & 1}
+    lines += ["vvdrive vdrive 0 {vddh}",
+              f"vsrc_clk src_clk 0 pwl(0 0 {{settle}} 0 {{settle+{stimulus.EDGE}}} {{vddh}} {{settle+0.5*tclk}} {{vddh}} "
+              f"{{settle+0.5*tclk+{stimulus.EDGE}}} 0)"]
+    for pin in stimulus.INPUTS:
+        if pin != "CLK":
+            lines.append(f"vsrc_{pin.lower()} src_{pin.lower()} 0 {{{'vddh' if pin in high else 0}}}")
+    lines += [f"xdrv_{pin.lower()} {pin.lower()} src_{pin.lower()} vdrive 0 sg13g2_buf_1" for pin in stimulus.INPUTS]
+
+    # idle state
+    contents = read_contents()
+    lines += stimulus.initial_states(contents) + stimulus.idle_hold_latch(("xdut",))
+    lines += [".ic v(xdut.xctl.comp)=0 v(xdut.xctl.compb)={vdd}"]
+    lines += [f".ic v(xdut.xctl.hs{line})=0 v(xdut.xctl.hsb{line})={{vdd}}" for line in range(stimulus.WORDS)]
+    lines += [f".ic v(xdut.rbl{column})={{vdd}} v(xdut.rblb{column})={{vdd}}" for column in range(ROWS)]
+    for bit in range(stimulus.BITS):
+        old = 1 - ((READ_DATA >> bit) & 1)
+        lines += [f".ic v(xdut.ql{bit})={{{old}*vdd}} v(xdut.xol{bit}.qb)={{{1 - old}*vdd}}"]
+
+    row = READ_ADDRESS // stimulus.WORDS
+    columns = [stimulus.column(bit, READ_ADDRESS % stimulus.WORDS) for bit in range(stimulus.BITS)]
+    saved = ["q0", "q1", "q2", "q3", "clk", "xdut.sae", f"xdut.rwl{row}"]
     saved += [f"xdut.{side}{column}" for column in columns for side in ("rbl", "rblb")]
-    lines += read_deck_tail(sequence, saved, "macro")
-    return "\n".join(lines) + "\n", sequence
-
-
-def read_deck_tail(sequence, saved, name):
-    """Run to the end of the last read's low phase and write the waves."""
-    stop = f"{len(sequence.cycles) + 0.5}*tclk"
     vectors = " ".join(f"v({node})" for node in saved)
-    # Take trtol 20 with the 10 ns maximum step, as the array bench does. With the default trtol the
-    # whole-macro read stopped with 'Timestep too small' at ss_cold (2.19 us, xctl.clkb).
-    return [".meas tran tclk_s param='tclk'", ".meas tran vdd_v param='vdd'", ".meas tran vddh_v param='vddh'",
-            ".option trtol=20", f".tran 10n {{{stop}}} uic", f".save {vectors}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_waves.txt {vectors}", "rusage all", "quit",
-            ".endc", ".end"]
+    # Take trtol 20 with a 5 ns maximum step. With a 10 ns step the read stopped with 'Timestep too small'
+    # 55 ns after the rising edge at ss, 0.55 V, 0 C (xctl.clkb), and with the default trtol and a 10 ns
+    # step an earlier whole-macro read stopped at ss_cold.
+    lines += [".meas tran tclk_s param='tclk'", ".meas tran vdd_v param='vdd'", ".meas tran vddh_v param='vddh'",
+              ".option trtol=20", ".tran 5n {stop} uic", f".save {vectors}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata macro_waves.txt {vectors}", "rusage all", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", [(0, row, READ_DATA)], columns
 
 
 def top_levels():
@@ -624,36 +675,25 @@ def check_model_timing(model):
         raise BenchError("the model read without error but no Q edge was timed")
 
 
-def fit(folder, setting):
-    """Parameters of the model from the block runs at the fit point."""
-    temp, vdd = setting["FIT_TEMP"], setting["FIT_VDD"]
-
-    stack = run_ngspice(folder, "stack", stack_deck(setting))
-    supplies = [need(stack, f"supply{index}_v", "stack") for index in (1, 2, 3)]
-    currents = [need(stack, f"current{index}", "stack") for index in (1, 2, 3)]
-    vt, slope = fit_read_stack(supplies, currents, temp)
+def block_runs(folder, setting, temp, capacitance):
+    """Read-stack current, write trip point and the delay of every step at FIT_SUPPLIES and one temperature."""
+    tag = f"{temp:g}c"
+    print(f"model: block runs at {temp:g} C", flush=True)
+    stack = run_ngspice(folder, f"stack_{tag}", stack_deck(setting, temp))
+    supplies = supplies_of(stack, "stack")
+    currents = [need(stack, f"current{index}", "stack") for index in COPIES]
     print(f"model: read stack {', '.join(f'{1e9 * current:.4g} nA' for current in currents)} at "
-          f"{', '.join(f'{supply:.3g} V' for supply in supplies)}; VT {vt:.4f} V, n {slope:.3f}", flush=True)
+          f"{', '.join(f'{supply:.3g} V' for supply in supplies)}", flush=True)
 
-    load = run_ngspice(folder, "capacitance", capacitance_deck(setting))
-    capacitance = bitline_capacitance(TEST_CURRENT, need(load, "start", "capacitance"), need(load, "stop", "capacitance"),
-                                      need(load, "span_v", "capacitance"))
-    print(f"model: bitline {1e15 * capacitance:.4g} fF", flush=True)
-
-    trip = run_ngspice(folder, "trip", trip_deck(setting))
-    trip_supplies = [need(trip, f"supply{index}_v", "trip") for index in (1, 2, 3)]
-    trips = [need(trip, f"trip{index}", "trip") for index in (1, 2, 3)]
-    v_trip, trip_slope = fit_line(trip_supplies, trips)
-    if not trip_supplies[0] < vdd < trip_supplies[2]:
-        raise BenchError(f"the trip deck's supplies {trip_supplies} do not straddle {vdd} V")
+    trip = run_ngspice(folder, f"trip_{tag}", trip_deck(setting, temp))
+    trips = [need(trip, f"trip{index}", "trip") for index in COPIES]
     print(f"model: write trip {', '.join(f'{1e3 * level:.4g} mV' for level in trips)}", flush=True)
 
-    control = run_ngspice(folder, "control", control_deck(setting))
-    control_supplies = supplies_of(control, "control")
-    wordline = [need(control, f"wordline{n}", "control") for n in (1, 2, 3)]
-    sae_only = [need(control, f"sae{n}", "control") for n in (1, 2, 3)]
-    saew = [need(control, f"saew{n}", "control") for n in (1, 2, 3)]
-    release = [need(control, f"release{n}", "control") for n in (1, 2, 3)]
+    control = run_ngspice(folder, f"control_{tag}", control_deck(setting, temp))
+    wordline = [need(control, f"wordline{n}", "control") for n in COPIES]
+    sae_only = [need(control, f"sae{n}", "control") for n in COPIES]
+    saew = [need(control, f"saew{n}", "control") for n in COPIES]
+    release = [need(control, f"release{n}", "control") for n in COPIES]
     # The latches open on SAE and the sense amplifiers on SAEW, so the step ends at the later of the two.
     sae = [max(pair) for pair in zip(sae_only, saew)]
     print(f"model: control, RWL {nanoseconds(wordline)}, SAE {nanoseconds(sae_only)}, SAEW {nanoseconds(saew)}, "
@@ -662,91 +702,116 @@ def fit(folder, setting):
     # Allow half the control's word-line delay for the column's own line drivers to rise.
     develop = [1e9 * (line / 2 + DEVELOP_SWING * supply * capacitance / current)
                for line, supply, current in zip(wordline, supplies, currents)]
-    run_ngspice(folder, "column", column_deck(setting, develop))
-    column_waves = readout.read_waves(folder / "column_waves.txt")
+    name = f"column_{tag}"
+    run_ngspice(folder, name, column_deck(setting, temp, develop, name))
+    column_waves = readout.read_waves(folder / f"{name}_waves.txt")
     try:
         column = [column_timing(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop)
-                  for n, supply, (fire, drop) in zip((1, 2, 3), supplies, sense_times(develop))]
+                  for n, supply, (fire, drop) in zip(COPIES, supplies, sense_times(develop))]
+        wide = [part["swing"] > (1 + SWING_TOLERANCE) * DEVELOP_SWING * supply for part, supply in zip(column, supplies)]
+        problem = "swing at SAEW of " + ", ".join(f"{1e3 * part['swing']:.4g} mV" for part, moved in zip(column, wide) if moved)
     except ReadoutError as error:
+        wide, problem = [True] * len(COPIES), str(error)
+    if any(wide):
         # Where the line drivers are as fast as the develop itself (the fast corners), the first guess
-        # misses the swing, so move each SAEW to where the first run's rail passed it and run once more.
-        print(f"model: {error}; moving SAEW to the rail's {DEVELOP_SWING:.0%} swing", flush=True)
-        develop = [max(time + 1e9 * develop_error(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop), 2.0)
-                   for n, supply, time, (fire, drop) in zip((1, 2, 3), supplies, develop, sense_times(develop))]
-        run_ngspice(folder, "column", column_deck(setting, develop))
-        column_waves = readout.read_waves(folder / "column_waves.txt")
+        # overshoots the swing, so move SAEW to where the first run's pair passed it and run once more.
+        print(f"model: {problem}; moving SAEW to the pair's {DEVELOP_SWING:.0%} swing", flush=True)
+        develop = [max(time + 1e9 * develop_error(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop), 2.0) if moved else time
+                   for n, supply, time, (fire, drop), moved in zip(COPIES, supplies, develop, sense_times(develop), wide)]
+        run_ngspice(folder, name, column_deck(setting, temp, develop, name))
+        column_waves = readout.read_waves(folder / f"{name}_waves.txt")
         column = [column_timing(column_waves, n, supply, 1e-9 * fire, 1e-9 * drop)
-                  for n, supply, (fire, drop) in zip((1, 2, 3), supplies, sense_times(develop))]
+                  for n, supply, (fire, drop) in zip(COPIES, supplies, sense_times(develop))]
     swings = ", ".join(f"{1e3 * part['swing']:.4g} mV" for part in column)
     print(f"model: column, swing at SAEW {swings}, "
           f"sense {nanoseconds([part['sense'] for part in column])}, recovery {nanoseconds([part['recovery'] for part in column])}",
           flush=True)
 
-    output = run_ngspice(folder, "output", output_deck(setting))
-    output_supplies = supplies_of(output, "output")
+    output = run_ngspice(folder, f"output_{tag}", output_deck(setting, temp))
     steps = {name: [] for name in ("mux", "latch", "open", "shift", "done")}
-    for n in (1, 2, 3):
+    for n in COPIES:
         for name in steps:
             found = [need(output, f"{name}{cycle}_{n}", "output") for cycle, _, sae_first in OUTPUT_READS
                      if name in ("shift", "done") or (name in ("mux", "latch")) == sae_first]
             steps[name].append(max(found))
     print("model: output, " + ", ".join(f"{name} {nanoseconds(values)}" for name, values in steps.items()), flush=True)
 
-    for name, values in (("control", control_supplies), ("output", output_supplies)):
+    for deck, measures in (("trip", trip), ("control", control), ("output", output)):
+        values = supplies_of(measures, deck)
         if any(abs(value - supply) > 1e-9 for value, supply in zip(values, supplies)):
-            raise BenchError(f"the {name} deck ran at {values} V, not at the stack deck's {supplies} V")
-    if not supplies[0] < vdd < supplies[2]:
-        raise BenchError(f"the block decks' supplies {supplies} do not straddle {vdd} V")
+            raise BenchError(f"the {deck} deck ran at {values} V, not at the stack deck's {supplies} V")
 
     precharge = [done + control_part + part["recovery"] for done, control_part, part in zip(steps["done"], release, column)]
-    delays = {"WORDLINE": wordline, "SAE": sae, "SENSE": [part["sense"] for part in column], "MUX": steps["mux"],
-              "LATCH": steps["latch"], "OPEN": steps["open"], "SHIFT": steps["shift"], "PRECHARGE": precharge}
-    parameters = {"I_SPECIFIC": I_SPECIFIC, "VT_READ": vt, "N_READ": slope, "VT_TEMPCO": VT_TEMPCO}
-    for name, values in delays.items():
-        delay, step_slope = fit_step(supplies, values, temp)
-        parameters[f"T_{name}"] = delay
-        parameters[f"N_{name}"] = step_slope
+    return {"supplies": supplies, "READ": currents, "TRIP": trips, "WORDLINE": wordline, "SAE": sae,
+            "SENSE": [part["sense"] for part in column], "MUX": steps["mux"], "LATCH": steps["latch"], "OPEN": steps["open"],
+            "SHIFT": steps["shift"], "PRECHARGE": precharge}
+
+
+def fit(folder, setting):
+    """Parameters of the model, and the largest misfit of each law, from block runs at every supply of
+    FIT_SUPPLIES and every temperature of FIT_TEMPS."""
+    load = run_ngspice(folder, "capacitance", capacitance_deck(setting))
+    capacitance = bitline_capacitance(TEST_CURRENT, need(load, "start", "capacitance"), need(load, "stop", "capacitance"),
+                                      need(load, "span_v", "capacitance"))
+    print(f"model: bitline {1e15 * capacitance:.4g} fF", flush=True)
+
+    points, runs = [], {}
+    for temp in FIT_TEMPS:
+        blocks = block_runs(folder, setting, temp, capacitance)
+        points += [(supply, temp) for supply in blocks.pop("supplies")]
+        for name, values in blocks.items():
+            runs.setdefault(name, []).extend(values)
+
+    misfits = {}
+    current, vt, slope, tempco, misfits["READ"] = fit_law(points, runs["READ"], "current")
+    parameters = {"I_READ": current, "VT_READ": vt, "N_READ": slope, "TEMPCO_READ": tempco}
+    for name in STEPS:
+        delay, vt, slope, tempco, misfits[name] = fit_law(points, runs[name], "delay")
+        parameters.update({f"T_{name}": delay, f"VT_{name}": vt, f"N_{name}": slope, f"TEMPCO_{name}": tempco})
+    v_trip, trip_slope, trip_tempco = fit_plane(points, runs["TRIP"])
+    misfits["TRIP"] = max(abs(level - (v_trip + trip_slope * (vdd - V_FIT) + trip_tempco * (temp - T_FIT)))
+                          for (vdd, temp), level in zip(points, runs["TRIP"]))
     parameters.update({"C_BITLINE": capacitance, "SENSE_OFFSET": SENSE_OFFSET, "V_TRIP": v_trip, "TRIP_SLOPE": trip_slope,
-                       "TRIP_TEMPCO": TRIP_TEMPCO, "WBL_LOW": 0.0, "V_FIT": vdd, "T_FIT": temp})
-    return parameters, trips[1]
+                       "TRIP_TEMPCO": trip_tempco, "WBL_LOW": 0.0, "V_FIT": V_FIT, "T_FIT": T_FIT})
+    print("model: largest misfit of each law, " + ", ".join(
+        f"{name.lower()} {1e3 * value:.3g} mV" if name == "TRIP" else f"{name.lower()} {100 * value:.3g}%"
+        for name, value in misfits.items()), flush=True)
+    return parameters, misfits
 
 
 def supplies_of(measures, deck):
-    return [need(measures, f"supply{n}_v", deck) for n in (1, 2, 3)]
+    return [need(measures, f"supply{n}_v", deck) for n in COPIES]
 
 
 def nanoseconds(values):
     return "/".join(f"{1e9 * value:.4g}" for value in values) + " ns"
 
 
-def read_figures(folder, name, sequence, bits, columns):
+def read_figures(folder, name, reads, columns):
     measures = readout.read_measures(folder / f"{name}.log")
     tclk, vdd, vddh = (need(measures, figure, name) for figure in ("tclk_s", "vdd_v", "vddh_v"))
     waves = readout.read_waves(folder / f"{name}_waves.txt")
-    return read_timing(waves, read_list(sequence), tclk, vdd, vddh, bits, columns)
+    return read_timing(waves, reads, tclk, vdd, vddh, list(range(stimulus.BITS)), columns)
 
 
 def main():
     try:
         setting = environment()
-        setting["FIT_VDD"], setting["FIT_TEMP"] = fit_point(setting["SIGNOFF_CORNER"])
         folder = Path(setting["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
-        print(f"model: corner {setting['SIGNOFF_CORNER']}, VDD {setting['SIGNOFF_VDD']} V, {setting['SIGNOFF_TEMP']} C, "
-              f"fit at {setting['FIT_VDD']} V and {setting['FIT_TEMP']} C", flush=True)
+        print(f"model: corner {setting['SIGNOFF_CORNER']}, VDD {setting['SIGNOFF_VDD']} V, {setting['SIGNOFF_TEMP']} C", flush=True)
 
-        parameters, trip = fit(folder, setting)
-        corner = {"corner": setting["SIGNOFF_CORNER"], "vdd": setting["SIGNOFF_VDD"], "temp": setting["SIGNOFF_TEMP"],
-                  "vddh": setting["SIGNOFF_VDDH"], "fit_vdd": setting["FIT_VDD"], "fit_temp": setting["FIT_TEMP"]}
-        (folder / "fitted.json").write_text(json.dumps({"setting": corner, "parameters": parameters}, indent=1) + "\n")
+        parameters, misfits = fit(folder, setting)
+        corner = {"corner": setting["SIGNOFF_CORNER"], "process": setting["SIGNOFF_PROCESS"], "vdd": setting["SIGNOFF_VDD"],
+                  "temp": setting["SIGNOFF_TEMP"], "vddh": setting["SIGNOFF_VDDH"]}
+        (folder / "fitted.json").write_text(json.dumps({"setting": corner, "parameters": parameters, "misfits": misfits}, indent=1) + "\n")
         model = run_model(folder, parameters, setting["SIGNOFF_VDD"], setting["SIGNOFF_TEMP"])
         check_model_timing(model)
 
         (folder / "levels.sp").write_text(top_levels())
-        text, sequence = macro_deck(setting)
+        text, reads, columns = macro_deck(setting)
         run_ngspice(folder, "macro", text)
-        columns = [stimulus.column(bit, 0) for bit in range(stimulus.BITS)]
-        macro = read_figures(folder, "macro", sequence, bits=list(range(stimulus.BITS)), columns=columns)
+        macro = read_figures(folder, "macro", reads, columns)
     except (BenchError, ReadoutError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"model: {error}")
 
@@ -759,11 +824,13 @@ def main():
         "model_swing_pct": model["swing_pct"],
         "transistor_swing_pct": 100 * macro["swing"] / vdd,
         "model_margin_mv": model["margin_mv"],
-        "transistor_margin_mv": 1e3 * trip,
         "model_errors": model["errors"],
+        "step_misfit_pct": 100 * max(misfits[name] for name in STEPS),
+        "trip_misfit_mv": 1e3 * misfits["TRIP"],
     }
     for name in STEPS:
-        figures[f"step_{name.lower()}_ns"] = 1e9 * parameters[f"T_{name}"]
+        figures[f"step_{name.lower()}_ns"] = 1e9 * step_delay(parameters[f"T_{name}"], parameters[f"VT_{name}"], parameters[f"N_{name}"],
+                                                                parameters[f"TEMPCO_{name}"], vdd, setting["SIGNOFF_TEMP"])
     print("model: fitted " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()))
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"model: CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} s")

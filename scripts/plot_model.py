@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the real-number model: access time against VDD at every corner, and a shmoo at ss_cold."""
+"""Plots and tables of the real-number model: access time against VDD for each process, and a shmoo at ss_cold."""
 
 import argparse
 import json
@@ -12,21 +12,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
 import model  # noqa: E402
 
 CONFIG = "signoff/kunzite.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 WORST = "ss_cold"
 RECORD = ROOT / "doc" / "model_fit.json"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+START, END = "<!-- model: start -->", "<!-- model: end -->"
+OUT = "build/model_collect"
 STEPS = ["wordline", "sae", "sense", "mux", "latch", "open", "shift", "precharge"]
 FIGURES = ["access_error_pct", "model_access_ns", "transistor_access_ns", "model_swing_pct", "transistor_swing_pct",
-           "model_margin_mv", "transistor_margin_mv"] + [f"step_{step}_ns" for step in STEPS]
+           "model_margin_mv", "step_misfit_pct", "trip_misfit_mv"] + [f"step_{step}_ns" for step in STEPS]
 SUPPLIES = [round(0.40 + 0.01 * step, 3) for step in range(21)]
 FREQUENCIES_MHZ = [round(0.5 + 0.125 * step, 4) for step in range(21)]
+CROSSINGS = [(vdd, temp) for temp in (0.0, 70.0) for vdd in (0.45, 0.55)]
 WORKERS = 2
-# Second supply of the whole-macro points, inside the range and 40 to 50 mV from the corner's own.
-# sf_cold takes 0.49 V, since its whole-macro read at 0.50 V stopped with 'Timestep too small' at 25 ns.
-SECOND_SUPPLY = {"tt": 0.55, "ss_cold": 0.50, "ff_hot": 0.50, "sf_cold": 0.49, "fs_hot": 0.50}
 
 
 def revision():
@@ -35,22 +38,11 @@ def revision():
     return f"working tree at {commit}" if dirty.strip() else commit
 
 
-def run_corner(corner, supply=None):
-    """One signoff sim of the model bench into build/model_<corner>, or at another supply into build/model_<corner>_<mV>."""
-    out = f"build/model_{corner}" if supply is None else f"build/model_{corner}_{round(1000 * supply)}"
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", out, "-j", "1"]
-    if supply is not None:
-        command += ["--at", f"vdd={supply}"]
-    print(f"plot_model: {' '.join(command)}", flush=True)
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    found = sorted((ROOT / out / "spec" / "model").glob("*/fitted.json"))
-    if len(found) != 1:
-        raise SystemExit(f"plot_model: the model bench at {corner} left {len(found)} fits in {out}")
-    folder = found[0].parent
-    log = folder / "command.log"
-    fitted = folder / "fitted.json"
-    if not log.is_file():
-        raise SystemExit(f"plot_model: the model bench at {corner} left no log in {folder}")
+def read_run(folder):
+    """Setting, parameters and figures of one run of the model bench."""
+    log, fitted = folder / "command.log", folder / "fitted.json"
+    if not log.is_file() or not fitted.is_file():
+        raise SystemExit(f"plot_model: the model bench left no log or no fit in {folder}")
     figures = {}
     for line in log.read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line)
@@ -58,32 +50,38 @@ def run_corner(corner, supply=None):
             figures[match[1]] = float(match[2])
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise SystemExit(f"plot_model: the model bench at {corner} printed no {', '.join(missing)}; see {log}")
-    return {"command": " ".join(command), "setting": json.loads(fitted.read_text())["setting"],
-            "parameters": json.loads(fitted.read_text())["parameters"], "figures": figures}
+        raise SystemExit(f"plot_model: the model bench printed no {', '.join(missing)}; see {log}")
+    record = json.loads(fitted.read_text())
+    return {"setting": record["setting"], "parameters": record["parameters"], "figures": figures}
 
 
-def collect():
-    jobs = [(corner, None) for corner in CORNERS] + [(corner, SECOND_SUPPLY[corner]) for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        done = list(pool.map(lambda job: run_corner(*job), jobs))
-    runs = dict(zip(CORNERS, done[:len(CORNERS)]))
-    seconds = dict(zip(CORNERS, done[len(CORNERS):]))
-    for corner, second in seconds.items():
-        supply = second["setting"]["vdd"]
-        if abs(supply - SECOND_SUPPLY[corner]) > 1e-9:
-            raise SystemExit(f"plot_model: the second run at {corner} ran at {supply} V, not {SECOND_SUPPLY[corner]} V")
-        parameters = runs[corner]["parameters"]
-        model_ns = model_point(parameters, supply, runs[corner]["setting"]["temp"], 1000.0)["law_access_ns"]
-        transistor_ns = second["figures"]["transistor_access_ns"]
-        runs[corner]["second"] = {"command": second["command"], "vdd": supply, "model_access_ns": model_ns,
-                                  "transistor_access_ns": transistor_ns,
-                                  "access_error_pct": 100 * abs(model_ns - transistor_ns) / transistor_ns}
-        print(f"plot_model: {corner} at {supply} V, model {model_ns:.4g} ns, transistors {transistor_ns:.4g} ns", flush=True)
+def collect(jobs):
+    """Run the model bench at every corner and at its crossings of supply and temperature, and write the record."""
+    command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "--out", OUT, "-j", str(jobs)]
+    print(f"plot_model: {' '.join(command)}", flush=True)
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folders = sorted(path for path in (ROOT / OUT / "spec" / "model").iterdir() if path.is_dir())
+    runs = {folder.name: read_run(folder) for folder in folders}
+    for corner in CORNERS:
+        if corner not in runs:
+            raise SystemExit(f"plot_model: no run of the model bench at {corner} in {OUT}")
+        for vdd, temp in CROSSINGS:
+            if crossing(runs, corner, vdd, temp) is None:
+                raise SystemExit(f"plot_model: no run at {corner}, {vdd} V and {temp:g} C in {OUT}")
     record = {"generator": "scripts/plot_model.py --collect; regenerate it with that command, do not edit it",
-              "revision": revision(), "corners": runs}
+              "revision": revision(), "command": " ".join(command), "runs": runs}
     RECORD.write_text(json.dumps(record, indent=1) + "\n")
-    print(f"plot_model: wrote {RECORD.relative_to(ROOT)}")
+    print(f"plot_model: wrote {RECORD.relative_to(ROOT)} from {len(runs)} runs")
+
+
+def crossing(runs, corner, vdd, temp):
+    """The run at a corner with its supply and temperature changed, or None."""
+    for name, run in runs.items():
+        setting = run["setting"]
+        if (name != corner and setting["corner"] == corner and abs(setting["vdd"] - vdd) < 1e-9
+                and abs(setting["temp"] - temp) < 1e-9):
+            return run
+    return None
 
 
 def model_point(parameters, supply, temp, tclk_ns):
@@ -95,7 +93,7 @@ def load_record():
     if not RECORD.is_file():
         raise SystemExit(f"plot_model: {RECORD.relative_to(ROOT)} is missing; run plot_model.py --collect first")
     record = json.loads(RECORD.read_text())
-    missing = [corner for corner in CORNERS if corner not in record.get("corners", {})]
+    missing = [corner for corner in CORNERS if corner not in record.get("runs", {})]
     if missing:
         raise SystemExit(f"plot_model: the record lacks {', '.join(missing)}")
     return record
@@ -110,27 +108,35 @@ def plot_access(record, pool):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in CORNERS:
-        run = record["corners"][corner]
-        temp = run["setting"]["temp"]
-        points = list(pool.map(lambda supply: model_point(run["parameters"], supply, temp, 1000.0), SUPPLIES))
-        access = [point["law_access_ns"] for point in points]
-        line, = axes.semilogy(SUPPLIES, access, label=f"{corner}, {temp:g} C")
-        supplies = [run["setting"]["vdd"]]
-        transistors = [run["figures"]["transistor_access_ns"]]
-        if "second" in run:
-            supplies.append(run["second"]["vdd"])
-            transistors.append(run["second"]["transistor_access_ns"])
-        axes.semilogy(supplies, transistors, "o", color=line.get_color())
-        print(f"plot_model: access curve of {corner}", flush=True)
-    axes.axhline(300, color="grey", linestyle="--", linewidth=1)
-    axes.text(0.401, 320, "300 ns at ss_cold", fontsize=8, color="grey")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("access time (ns)")
-    axes.set_title("Model access time; dots are the whole-macro transistor reads", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    runs = record["runs"]
+    figure, grid = plt.subplots(2, 3, figsize=(9, 6), dpi=100, sharex=True)
+    panels = grid.flatten()
+    colours = {0.0: "tab:blue", 27.0: "tab:green", 70.0: "tab:red"}
+    for axes, corner in zip(panels, CORNERS):
+        nominal = runs[corner]
+        points = [(run["setting"]["vdd"], run["setting"]["temp"], run["figures"]["transistor_access_ns"])
+                  for run in runs.values() if run["setting"]["corner"] == corner]
+        for temp in sorted({temp for _, temp, _ in points}):
+            law = list(pool.map(lambda supply: model_point(nominal["parameters"], supply, temp, 1000.0), SUPPLIES))
+            colour = colours.get(temp, "tab:grey")
+            axes.semilogy(SUPPLIES, [point["law_access_ns"] for point in law], color=colour, label=f"model, {temp:g} C")
+            dots = sorted((vdd, access) for vdd, at, access in points if at == temp)
+            axes.semilogy(*zip(*dots), "o", color=colour, label=f"whole macro, {temp:g} C")
+        if corner == WORST:
+            axes.axhline(300, color="grey", linestyle="--", linewidth=1)
+        axes.set_title(f"{nominal['setting']['process']} fit ({corner})", fontsize=9)
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=6)
+        axes.tick_params(labelsize=7)
+        print(f"plot_model: access curves of {corner}", flush=True)
+    for axes in panels[len(CORNERS):]:
+        axes.axis("off")
+    panels[len(CORNERS)].text(0.0, 0.5, "Lines: the model with the fit of the process.\nDots: whole-macro reads "
+                              "with the extracted column.\nDashed: the specification's 300 ns at ss_cold.", fontsize=8)
+    for axes in grid[1]:
+        axes.set_xlabel("VDD (V)", fontsize=8)
+    for axes in grid[:, 0]:
+        axes.set_ylabel("access time (ns)", fontsize=8)
     figure.text(0.01, 0.01, source(record), fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "model_access_vdd.png")
@@ -142,7 +148,7 @@ def plot_shmoo(record, pool):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run = record["corners"][WORST]
+    run = record["runs"][WORST]
     temp = run["setting"]["temp"]
     grid = [(supply, frequency) for supply in SUPPLIES for frequency in FREQUENCIES_MHZ]
     results = list(pool.map(lambda point: model_point(run["parameters"], point[0], temp, 1000.0 / point[1]), grid))
@@ -163,19 +169,56 @@ def plot_shmoo(record, pool):
     figure.savefig(ROOT / "doc" / "model_shmoo.png")
     plt.close(figure)
     print(f"plot_model: shmoo at {WORST}, {len(passing)} of {len(grid)} points pass", flush=True)
+    return len(passing), len(grid)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def tables(record, shmoo):
+    """The datasheet's model section: step delays and access at each corner, and access at every crossing."""
+    runs = record["runs"]
+    lines = [f"Generated by `python3 scripts/plot_model.py --collect`, which ran `{record['command']}` on the "
+             f"{record['revision']}, and wrote `doc/model_fit.json`. Each run fits the model of its process from block "
+             "runs at 0.45 and 0.55 V and 0 and 70 C, and reads the whole macro at its own supply and temperature.", "",
+             "| corner | " + " | ".join(f"{step} (ns)" for step in ("word line", "SAE", "sense", "mux", "latch", "latch opening",
+                                                                   "shifter", "precharge"))
+             + " | model access (ns) | transistor access (ns) | error (%) |",
+             "|---" * 12 + "|"]
+    for corner in CORNERS:
+        figures = runs[corner]["figures"]
+        lines.append(f"| {corner} | " + " | ".join(number(figures[f"step_{step}_ns"]) for step in STEPS)
+                     + f" | {number(figures['model_access_ns'])} | {number(figures['transistor_access_ns'])}"
+                     f" | {figures['access_error_pct']:.2f} |")
+    lines += ["", "| fit | VDD (V) | temperature (C) | model access (ns) | transistor access (ns) | error (%) |",
+              "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for vdd, temp in CROSSINGS:
+            figures = crossing(runs, corner, vdd, temp)["figures"]
+            lines.append(f"| {corner} | {vdd:.2f} | {temp:g} | {number(figures['model_access_ns'])} | "
+                         f"{number(figures['transistor_access_ns'])} | {figures['access_error_pct']:.2f} |")
+    worst = max((run["figures"]["access_error_pct"], name) for name, run in runs.items())
+    misfit = max((run["figures"]["step_misfit_pct"], name) for name, run in runs.items())
+    lines += ["", f"The largest error of these {len(runs)} runs is {worst[0]:.2f}% ({worst[1]}). The largest misfit of a "
+              f"step's law to its own four block runs is {misfit[0]:.2f}% ({misfit[1]}). The model passes {shmoo[0]} of the "
+              f"{shmoo[1]} points of its shmoo at {WORST}."]
+    return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--collect", action="store_true", help="run the model bench at every corner and write the record first")
+    parser.add_argument("--collect", action="store_true", help="run the model bench at every corner and crossing first")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="cores for the runs of --collect")
     args = parser.parse_args()
     if args.collect:
-        collect()
+        collect(args.jobs)
     record = load_record()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         plot_access(record, pool)
-        plot_shmoo(record, pool)
-    print("plot_model: wrote doc/model_access_vdd.png and doc/model_shmoo.png")
+        shmoo = plot_shmoo(record, pool)
+    DATASHEET.write_text(datasheet.replace_section(DATASHEET.read_text(), START, END, tables(record, shmoo)))
+    print("plot_model: wrote doc/model_access_vdd.png, doc/model_shmoo.png and the datasheet's model tables")
 
 
 if __name__ == "__main__":

@@ -16,80 +16,103 @@ TCLK = 1e-6
 VDD, VDDH = 0.5, 1.2
 
 
-# read-stack law
+# laws and fits
 
-def law_currents(supplies, temp, vt, slope):
-    return [model.read_current(vdd, temp, vt, slope) for vdd in supplies]
-
-
-def test_read_stack_fit_recovers_the_law():
-    supplies = [0.45, 0.50, 0.55]
-    vt, slope = model.fit_read_stack(supplies, law_currents(supplies, 27.0, 0.42, 1.38), 27.0)
-    assert vt == pytest.approx(0.42, abs=1e-9)
-    assert slope == pytest.approx(1.38, rel=1e-9)
+POINTS = [(vdd, temp) for temp in (0.0, 70.0) for vdd in (0.45, 0.50, 0.55)]
 
 
-def test_read_stack_fit_sees_a_doubled_current():
-    supplies = [0.40, 0.45, 0.50]
-    currents = [2 * current for current in law_currents(supplies, 0.0, 0.42, 1.38)]
-    vt, slope = model.fit_read_stack(supplies, currents, 0.0)
-    assert slope == pytest.approx(1.38, rel=1e-9)
-    assert vt == pytest.approx(0.42 - 1.38 * model.thermal_voltage(0.0) * math.log(2), abs=1e-9)
+def law_delays(delay, vt, slope, tempco, points=POINTS):
+    return [model.step_delay(delay, vt, slope, tempco, vdd, temp) for vdd, temp in points]
 
 
-def test_read_stack_fit_takes_the_supplies_in_any_order():
-    supplies = [0.55, 0.45, 0.50]
-    vt, slope = model.fit_read_stack(supplies, law_currents(supplies, 70.0, 0.38, 1.5), 70.0)
-    assert (vt, slope) == pytest.approx((0.38, 1.5), rel=1e-9)
+def test_step_delay_is_its_own_delay_at_the_reference_point():
+    assert model.step_delay(20e-9, 0.4, 1.5, -1e-3, model.V_FIT, model.T_FIT) == pytest.approx(20e-9, rel=1e-12)
 
 
-@pytest.mark.parametrize("currents", [[1e-7, 0.0, 3e-7], [1e-7, -2e-7, 3e-7], [1e-7, math.nan, 3e-7], [1e-7, 2e-7], [3e-7, 2e-7, 1e-7]])
-def test_read_stack_fit_refuses_bad_currents(currents):
+def test_step_delay_halves_with_twice_the_current_in_subthreshold():
+    # Far below VT the drive is exp((V - VT) / (n UT)), so n UT ln 2 more supply doubles it.
+    step = 1.5 * model.thermal_voltage(model.T_FIT) * math.log(2)
+    ratio = model.step_delay(1.0, 1.6, 1.5, 0.0, model.V_FIT + step, model.T_FIT)
+    assert ratio == pytest.approx((model.V_FIT + step) / model.V_FIT / 2, rel=1e-5)
+
+
+def test_step_delay_follows_the_square_law_in_strong_inversion():
+    # Far above VT the drive is ((V - VT) / (2 n UT))^2, so the delay goes as V / (V - VT)^2.
+    ratio = model.step_delay(1.0, -1.0, 0.7, 0.0, 0.40, model.T_FIT)
+    assert ratio == pytest.approx((0.40 / 0.50) * (1.50 / 1.40) ** 2, rel=1e-3)
+
+
+def test_step_delay_falls_with_heat_below_threshold_and_rises_above_it():
+    below = [model.step_delay(1.0, 0.55, 1.4, -1e-3, 0.45, temp) for temp in (0.0, 70.0)]
+    above = [model.step_delay(1.0, 0.0, 1.4, -1e-3, 0.55, temp) for temp in (0.0, 70.0)]
+    assert below[1] < 0.5 * below[0]
+    assert above[1] > above[0]
+
+
+@pytest.mark.parametrize("truth", [(20e-9, 0.35, 1.4, -1.2e-3), (100e-9, 0.50, 1.6, -0.8e-3), (5e-9, 0.10, 1.3, -2e-3)])
+def test_delay_fit_recovers_the_law(truth):
+    delay, vt, slope, tempco, misfit = model.fit_law(POINTS, law_delays(*truth), "delay")
+    assert delay == pytest.approx(truth[0], rel=1e-6)
+    assert (vt, slope, tempco) == pytest.approx(truth[1:], rel=1e-4, abs=1e-7)
+    assert misfit < 1e-6
+
+
+def test_delay_fit_takes_the_points_in_any_order():
+    points = list(reversed(POINTS))
+    fitted = model.fit_law(points, law_delays(20e-9, 0.35, 1.4, -1.2e-3, points), "delay")
+    assert fitted[:4] == pytest.approx((20e-9, 0.35, 1.4, -1.2e-3), rel=1e-4)
+
+
+def test_delay_fit_reports_a_point_off_the_law():
+    delays = law_delays(20e-9, 0.35, 1.4, -1.2e-3)
+    delays[2] *= 1.3
+    assert 0.05 < model.fit_law(POINTS, delays, "delay")[4] < 0.3
+
+
+def test_current_fit_recovers_the_law():
+    currents = [model.read_current(1e-6, 0.30, 1.5, -1e-3, vdd, temp) for vdd, temp in POINTS]
+    current, vt, slope, tempco, _ = model.fit_law(POINTS, currents, "current")
+    assert current == pytest.approx(1e-6, rel=1e-6)
+    assert (vt, slope, tempco) == pytest.approx((0.30, 1.5, -1e-3), rel=1e-4)
+
+
+def test_current_fit_sees_a_doubled_current():
+    currents = [2 * model.read_current(1e-6, 0.30, 1.5, -1e-3, vdd, temp) for vdd, temp in POINTS]
+    assert model.fit_law(POINTS, currents, "current")[0] == pytest.approx(2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[1e-8, 0.0, 3e-8, 1e-8, 1e-8, 1e-8], [1e-8, -2e-8, 3e-8, 1e-8, 1e-8, 1e-8],
+                                    [1e-8, math.nan, 3e-8, 1e-8, 1e-8, 1e-8], [1e-8, 2e-8, 3e-8]])
+def test_law_fit_refuses_bad_values(values):
     with pytest.raises(model.BenchError):
-        model.fit_read_stack([0.45, 0.50, 0.55], currents, 27.0)
+        model.fit_law(POINTS, values, "delay")
 
 
-def test_read_stack_fit_refuses_one_supply():
+def test_law_fit_needs_two_temperatures():
+    points = [(0.40, 0.0), (0.45, 0.0), (0.50, 0.0), (0.55, 0.0)]
     with pytest.raises(model.BenchError):
-        model.fit_read_stack([0.5, 0.5], [1e-7, 1e-7], 27.0)
+        model.fit_law(points, law_delays(20e-9, 0.35, 1.4, -1.2e-3, points), "delay")
 
 
-# trip line and bitline capacitance
-
-def test_line_fit_gives_the_middle_level_and_slope():
-    level, slope = model.fit_line([0.40, 0.45, 0.50], [0.150, 0.160, 0.170])
-    assert level == pytest.approx(0.160)
-    assert slope == pytest.approx(0.2)
-    assert model.fit_line([0.50, 0.40, 0.45], [0.170, 0.150, 0.160]) == pytest.approx((0.160, 0.2))
+def test_plane_fit_gives_the_level_and_both_slopes():
+    levels = [0.19 + 0.4 * (vdd - model.V_FIT) + 6e-4 * (temp - model.T_FIT) for vdd, temp in POINTS]
+    assert model.fit_plane(POINTS, levels) == pytest.approx((0.19, 0.4, 6e-4), rel=1e-9)
+    assert model.fit_plane(list(reversed(POINTS)), list(reversed(levels))) == pytest.approx((0.19, 0.4, 6e-4), rel=1e-9)
 
 
-def test_line_fit_refuses_a_missing_level():
+def test_plane_fit_refuses_one_temperature_and_a_missing_level():
     with pytest.raises(model.BenchError):
-        model.fit_line([0.40, 0.45, 0.50], [0.150, 0.160])
-
-
-def test_step_fit_recovers_the_slope_and_keeps_the_middle_run():
-    supplies = [0.40, 0.45, 0.50]
-    delays = [model.step_delay(100e-9, 1.7, supply, 0.0, 0.45, 0.0, 0.46) for supply in supplies]
-    delay, slope = model.fit_step(supplies, delays, 0.0)
-    assert delay == pytest.approx(100e-9)
-    assert slope == pytest.approx(1.7, rel=1e-9)
-    assert model.fit_step(list(reversed(supplies)), list(reversed(delays)), 0.0) == pytest.approx((100e-9, 1.7))
-
-
-def test_step_delay_halves_with_twice_the_current():
-    # At the fit temperature, n UT ln 2 more supply doubles the current; the delay then goes as V / I.
-    step = 1.5 * model.thermal_voltage(27.0) * math.log(2)
-    ratio = model.step_delay(1.0, 1.5, 0.5 + step, 27.0, 0.5, 27.0, 0.45)
-    correction = (1 - math.exp(-0.5 / model.thermal_voltage(27.0))) / (1 - math.exp(-(0.5 + step) / model.thermal_voltage(27.0)))
-    assert ratio == pytest.approx((0.5 + step) / 0.5 / 2 * correction, rel=1e-9)
-    assert model.step_delay(1.0, 1.5, 0.5, 70.0, 0.5, 27.0, 0.45) < 1.0
-
-
-@pytest.mark.parametrize("delays", [[3e-8, 2e-8], [3e-8, 0.0, 1e-8], [3e-8, math.nan, 1e-8], [1e-8, 2e-8, 3e-8]])
-def test_step_fit_refuses_bad_delays(delays):
+        model.fit_plane([(0.45, 0.0), (0.50, 0.0), (0.55, 0.0)], [0.15, 0.16, 0.17])
     with pytest.raises(model.BenchError):
-        model.fit_step([0.40, 0.45, 0.50], delays, 0.0)
+        model.fit_plane(POINTS, [0.15, 0.16, 0.17])
+
+
+def test_bitline_capacitance():
+    assert model.bitline_capacitance(500e-9, 150e-9, 164e-9, 0.2) == pytest.approx(35e-15)
+    with pytest.raises(model.BenchError):
+        model.bitline_capacitance(500e-9, 164e-9, 150e-9, 0.2)
+    with pytest.raises(model.BenchError):
+        model.bitline_capacitance(-500e-9, 150e-9, 164e-9, 0.2)
 
 
 def test_control_loads_move_onto_the_copy():
@@ -128,9 +151,18 @@ def test_column_timing_follows_the_falling_rail(falling):
 
 @pytest.mark.parametrize("falling", ["rbl", "rblb"])
 def test_develop_error_finds_where_the_rail_passed_the_swing(falling):
-    # The rail falls 0.3 V from 400 to 500 ns, so it is 20% of VDD down at 433.3 ns, against SAEW at 500 ns.
+    # The rail falls 0.3 V from 400 to 500 ns, so the pair is 20% of VDD apart at 433.3 ns, against SAEW at 500 ns.
     waves = column_waves(falling, swing=0.3)
     assert model.develop_error(waves, 1, VDD, 500e-9, 1000e-9) == pytest.approx(-66.7e-9, abs=0.5e-9)
+
+
+def test_develop_error_takes_the_difference_of_rails_that_fall_together():
+    # Both rails drop 0.15 V by 450 ns, and only one falls on, so the pair is 0.1 V apart at 475 ns.
+    times = [index * 1e-9 for index in range(0, 1001)]
+    waves = {"time": times, "saew_1": ramp(times, [(0.0, 0.0), (499e-9, 0.0), (501e-9, VDD)]),
+             "rbl_1": ramp(times, [(0.0, VDD), (400e-9, VDD), (450e-9, VDD - 0.15), (500e-9, VDD - 0.35), (600e-9, 0.0)]),
+             "rblb_1": ramp(times, [(0.0, VDD), (400e-9, VDD), (450e-9, VDD - 0.15)])}
+    assert model.develop_error(waves, 1, VDD, 500e-9, 1000e-9) == pytest.approx(-25e-9, abs=0.5e-9)
 
 
 def test_column_timing_refuses_a_full_swing_and_a_missing_trace():
@@ -140,14 +172,6 @@ def test_column_timing_refuses_a_full_swing_and_a_missing_trace():
     del waves["pre_b_1"]
     with pytest.raises(ReadoutError):
         model.column_timing(waves, 1, VDD, 500e-9, 1000e-9)
-
-
-def test_bitline_capacitance():
-    assert model.bitline_capacitance(500e-9, 150e-9, 164e-9, 0.2) == pytest.approx(35e-15)
-    with pytest.raises(model.BenchError):
-        model.bitline_capacitance(500e-9, 164e-9, 150e-9, 0.2)
-    with pytest.raises(model.BenchError):
-        model.bitline_capacitance(-500e-9, 150e-9, 164e-9, 0.2)
 
 
 # read timing
@@ -230,7 +254,8 @@ def test_read_timing_needs_a_moving_q():
 # bench plumbing
 
 def test_environment_must_be_complete(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDH", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDH", "SIGNOFF_CORNER",
+                 "SIGNOFF_PROCESS"):
         monkeypatch.setenv(name, "1")
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(model.BenchError):
@@ -258,12 +283,13 @@ def test_a_missing_measure_stops_the_bench(tmp_path):
 
 # model in Icarus
 
-TYPICAL = {"I_SPECIFIC": 100e-9, "VT_READ": 0.45, "N_READ": 1.4, "VT_TEMPCO": -0.8e-3,
-           "T_WORDLINE": 20e-9, "N_WORDLINE": 1.5, "T_SAE": 25e-9, "N_SAE": 1.5, "T_SENSE": 10e-9, "N_SENSE": 1.5,
-           "T_MUX": 30e-9, "N_MUX": 1.5, "T_LATCH": 12e-9, "N_LATCH": 1.5, "T_OPEN": 20e-9, "N_OPEN": 1.5,
-           "T_SHIFT": 15e-9, "N_SHIFT": 1.5, "T_PRECHARGE": 30e-9, "N_PRECHARGE": 1.5,
-           "C_BITLINE": 35e-15, "SENSE_OFFSET": 30.9e-3, "V_TRIP": 0.18, "TRIP_SLOPE": 0.4,
-           "TRIP_TEMPCO": 0.0, "WBL_LOW": 0.0, "V_FIT": 0.5, "T_FIT": 27.0}
+STEP_DELAYS = {"WORDLINE": 20e-9, "SAE": 25e-9, "SENSE": 10e-9, "MUX": 30e-9, "LATCH": 12e-9, "OPEN": 20e-9, "SHIFT": 15e-9,
+               "PRECHARGE": 30e-9}
+TYPICAL = {"I_READ": 100e-9, "VT_READ": 0.45, "N_READ": 1.4, "TEMPCO_READ": -0.8e-3}
+for step, step_time in STEP_DELAYS.items():
+    TYPICAL.update({f"T_{step}": step_time, f"VT_{step}": 0.40, f"N_{step}": 1.5, f"TEMPCO_{step}": -1e-3})
+TYPICAL.update({"C_BITLINE": 35e-15, "SENSE_OFFSET": 30.9e-3, "V_TRIP": 0.18, "TRIP_SLOPE": 0.4,
+                "TRIP_TEMPCO": 0.0, "WBL_LOW": 0.0, "V_FIT": 0.5, "T_FIT": 27.0})
 # SAE, the latch opening and the shifter, since the rail is through the mux long before SAE
 TYPICAL_ACCESS = 60.0
 
@@ -278,11 +304,12 @@ def test_model_bench_reads_back_at_the_fit_point(tmp_path):
 
 
 def law_step(parameters, name, vdd, temp):
-    return model.step_delay(parameters[f"T_{name}"], parameters[f"N_{name}"], vdd, temp, 0.5, 27.0, 0.45)
+    return model.step_delay(parameters[f"T_{name}"], parameters[f"VT_{name}"], parameters[f"N_{name}"], parameters[f"TEMPCO_{name}"],
+                            vdd, temp)
 
 
 def test_model_access_follows_each_steps_law_away_from_the_fit_point(tmp_path):
-    parameters = dict(TYPICAL, N_OPEN=3.0)
+    parameters = dict(TYPICAL, VT_OPEN=0.1, N_OPEN=2.0, TEMPCO_OPEN=-2e-3, VT_SHIFT=0.6)
     figures = model.run_model(tmp_path, parameters, 0.45, 60.0)
     wanted = sum(law_step(parameters, name, 0.45, 60.0) for name in ("SAE", "OPEN", "SHIFT"))
     assert figures["access_ns"] == pytest.approx(1e9 * wanted, rel=1e-4)
@@ -292,7 +319,7 @@ def test_model_access_takes_the_rail_through_the_mux_when_it_comes_last(tmp_path
     # A mux of 550 ns brings the rail, which passed half VDD in the high phase, after SAE.
     parameters = dict(TYPICAL, T_MUX=550e-9)
     figures = model.run_model(tmp_path, parameters, 0.5, 27.0)
-    current = model.read_current(0.5, 27.0, 0.45, 1.4)
+    current = TYPICAL["I_READ"]
     rail = 20e-9 + 0.25 * 35e-15 / current - 500e-9
     assert figures["law_access_ns"] == pytest.approx(1e9 * (rail + 550e-9 + 12e-9 + 15e-9), abs=0.01)
 
@@ -329,7 +356,7 @@ def test_negative_margin_leaves_the_cell_unchanged(tmp_path):
 
 
 def test_access_past_the_low_phase_gives_unknown_data(tmp_path):
-    # The model's default SAE and latch opening take 15 ns before the shifter.
+    # The model's default SAE and latch opening take 15.7 ns before the shifter.
     assert behaviour(tmp_path, T_SHIFT=484e-9)["read"] == "0110"
     assert behaviour(tmp_path, T_SHIFT=486e-9)["read"] == "xxxx"
 
