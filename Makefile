@@ -45,10 +45,11 @@ bist: $(STAMP)
 flow: $(STAMP)
 	signoff sim $(CONFIG) flow --out build/flow_sim
 
-# Figures and plots of the datasheet that CI does not make: the model bench and the currents at
-# every corner, the area estimate and the butterfly. About 20 minutes on eight cores.
+# Figures and plots of the datasheet that CI does not make: the model bench at every corner and
+# crossing, the currents at every corner, the area estimate and the butterfly. About 25 minutes on
+# eight cores.
 datasheet: netlists gds
-	$(PYTHON) scripts/plot_model.py --collect
+	$(PYTHON) scripts/plot_model.py --collect --jobs $(JOBS)
 	$(PYTHON) scripts/currents.py
 	$(PYTHON) scripts/area.py
 	$(PYTHON) scripts/plot_butterfly.py

@@ -32,6 +32,9 @@ V_FIT, T_FIT = 0.50, 27.0
 # Sense offset, 3 sigma of the offset bench's 20 samples at ss_cold (sigma 10.3 mV)
 SENSE_OFFSET = 3 * 10.3e-3
 TEST_CURRENT = 500e-9
+# Share of the supply from which WBL ramps slowly. The cell flips at 21 to 55% of the supply over the
+# five corners at both ends of the range.
+TRIP_RAMP_START = 0.75
 # Swing, as a share of VDD, that the column deck develops before SAEW. Where the swing at SAEW passes
 # it by more than SWING_TOLERANCE, the rail reaches half VDD mostly by itself, so the deck runs again
 # with SAEW earlier.
@@ -323,14 +326,16 @@ def capacitance_deck(setting):
 
 
 def trip_deck(setting, temp):
-    """Write trip point of row 0 at each fit supply: WBL ramps down at 10 mV/us while the cell holds Q high."""
+    """Write trip point of row 0 at each fit supply: WBL drops to TRIP_RAMP_START of the supply within a
+    microsecond, then ramps down at 10 mV/us to ground while the cell holds Q high."""
     lines = preamble("* Model bench: write trip point", setting, temp) + supplies_lines()
     for index in COPIES:
-        supply = f"s{index}"
-        lines += [f"vwbl{index} wbl{index} 0 pwl(0 {{supply{index}}} 2u {{supply{index}}} '2u+(supply{index}+0.1)*100u' -0.1)"]
-        lines += column_instance(f"trip{index}", supply, f"wbl{index}", supply, supply, supply, supply, supply, "0", "0", {}, {0: supply})
-        lines += cell_states(f"trip{index}", [1] + [0] * (ROWS - 1), f"supply{index}")
-    lines += [f".tran 50n {round(2 + (max(FIT_SUPPLIES) + 0.1) * 100) + 2}u uic"]
+        supply, start = f"supply{index}", f"{TRIP_RAMP_START}*supply{index}"
+        lines += [f"vwbl{index} wbl{index} 0 pwl(0 {{{supply}}} 1u {{{supply}}} 2u {{{start}}} '2u+{start}*100u' 0)"]
+        lines += column_instance(f"trip{index}", f"s{index}", f"wbl{index}", f"s{index}", f"s{index}", f"s{index}", f"s{index}",
+                                 f"s{index}", "0", "0", {}, {0: f"s{index}"})
+        lines += cell_states(f"trip{index}", [1] + [0] * (ROWS - 1), supply)
+    lines += [f".tran 50n {round(2 + TRIP_RAMP_START * max(FIT_SUPPLIES) * 100) + 2}u uic"]
     for index in COPIES:
         lines += [f".meas tran trip{index} find v(wbl{index}) when v(xtrip{index}.q0)=v(xtrip{index}.qb0)",
                   f".meas tran supply{index}_v param='supply{index}'"]
@@ -687,6 +692,8 @@ def block_runs(folder, setting, temp, capacitance):
 
     trip = run_ngspice(folder, f"trip_{tag}", trip_deck(setting, temp))
     trips = [need(trip, f"trip{index}", "trip") for index in COPIES]
+    if any(level >= TRIP_RAMP_START * supply for level, supply in zip(trips, supplies)):
+        raise BenchError(f"a cell flipped at {trips} V, before WBL ramped slowly from {TRIP_RAMP_START:.0%} of {supplies} V")
     print(f"model: write trip {', '.join(f'{1e3 * level:.4g} mV' for level in trips)}", flush=True)
 
     control = run_ngspice(folder, f"control_{tag}", control_deck(setting, temp))

@@ -234,5 +234,11 @@ A review of the third landing read the landed netlists, model, benches, self-tes
      - The array bench writes the one-hot words of row 6 and reads them back in 10 cycles in place of 21, dropping the writes and reads of row 9 and the write, write, read on row 10, which the back-to-back writes of row 6 cover. The access sequence runs 7 cycles in place of 9, with one write of 1010 over 0101 after an idle cycle that carries 0101 on the data pins, and the pin-hold and mismatch rows run its first five cycles, which hold the write and both reads back. Both whole-macro benches end 50 ns after the falling edge at which their last read is sampled, in place of 500 ns. The offset bench bisects in ten trials of 1 ns steps in place of fourteen of 0.5 ns, and the column bench takes a 2 ns step in place of 1 ns.
      - the changed array and access sequences at all five corners outside CI, with 200 ns of setup and of hold; the mismatch samples of the access rows; ``time bash .ci/run`` on a clean clone, recorded in the CI run-time record
      - The 10-cycle array run read no wrong bit and disturbed no cell at all five corners, with the timing figures of the 21-cycle run (select margin at least 460.4 ns, SAE margin at least 4.271 ns, recovery at least 176.5 ns). The 7-cycle access sequence read no wrong bit at all five corners with 200 ns of setup and of hold, access 141.8 ns at ss_cold, and two mismatch samples of its first five cycles at ss_cold and at sf_cold read no wrong bit (access 141.6 to 159.3 ns at ss_cold). The planted SAE pull-up fault gives 402.5 ns of access at ss_cold on the 7-cycle sequence. The offset bench's 1 ns step gave the offsets of the 0.5 ns step in all 20 samples, and the column bench's 2 ns step moved the swing at SAE by at most 0.5% of VDD. A 10 ns step was tried again on both whole-macro benches and stopped runs (the note on the cold array runs). These runs are ``signoff sim`` runs on the working tree before the commit that lands them; the CI run is recorded in the paragraph below
+   * - N13
+     - Model up to 53% fast at supply and temperature crossings
+     - high
+     - Drive law into strong inversion, fitted at 0.45 and 0.55 V, 0 and 70 C
+     - row model_crossings
+     - Within 5.96% at every corner and crossing (datasheet's model tables)
 
 The CI run at commit 9aa63fa, which lands these repairs, read the rows as follows (README results table): the model within 6.32% (tt), 0.63% (ss_cold), 1.31% (ff_hot), 4.70% (sf_cold) and 2.57% (fs_hot) of the whole macro (N1); every write of the pattern bench done at least 463.86 ns before WWL falls at sf_cold over five mismatch samples, 463.86 to 470.82 ns (N2); no wrong bit and no disturbed cell in the 10-cycle array bench at any corner, no wrong bit in the access rows, and the planted faults caught 3 of 3. That run took 33 min 46 s and 209.7 CPU-minutes, over the 200 CPU-minutes of N4, and the run before it at commit 11c90aa 218.0 CPU-minutes; benches that did not change between the two took 9 to 28% longer in the second, so N4 stays open in the pending list (CI run-time record).

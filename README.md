@@ -78,7 +78,7 @@ The leakage and energy benches also report the current or charge of each block k
 
 ## Real-number model and self-test
 
-`model/kunzite_sram.sv` is a real-number SystemVerilog model of the macro with its pins, and VDD and TEMP as real inputs. Its read-stack current follows a subthreshold law, from which the bitline swing at SAE and the write margin follow. Its access time is the sum of the read's low-phase steps (SAE drive, sense amplifier, column mux, output latch and level shifter with 10 fF), each with its own delay at the corner and its own slope factor in the same law. Q goes unknown where the transistors would fail (a swing under three sigma of the sense offset, or an access or precharge that overruns the low phase), and a write with a negative margin leaves the cell unchanged. The model bench (`benches/model.py`) fits each step from its own block run at three supplies (the control with its loads, one column into its mux, and the mux, output latch and shifter), with the read-stack current, the write trip point and the bitline capacitance. It runs the model in Icarus and compares its access time with a two-read run of the whole macro with the extracted column. A slip in a block moves its own step, so the planted SAE pull-up fault moves the model's access time at ss_cold from about 141 ns to 332 ns. Away from a corner's own supply the model's access time is an estimate (18% fast at 0.50 V at ss_cold, see the datasheet).
+`model/kunzite_sram.sv` is a real-number SystemVerilog model of the macro with its pins, and VDD and TEMP as real inputs. Its access time is the sum of the read's low-phase steps (SAE drive, sense amplifier, column mux, output latch and level shifter with 10 fF). Each step, and the read-stack current from which the bitline swing at SAE follows, has a drive law of its own that runs from subthreshold into strong inversion, with its own threshold, slope factor and threshold tempco and with the mobility falling with heat, and the write trip point is a plane in supply and temperature. Q goes unknown where the transistors would fail (a swing under three sigma of the sense offset, or an access or precharge that overruns the low phase), and a write with a negative margin leaves the cell unchanged. The model bench (`benches/model.py`) fits every law of a process from block runs at 0.45 and 0.55 V and at 0 and 70 C (the read stack, the write trip point, the control with its loads, one column into its mux, and the mux, output latch and shifter), so that one fit serves the process over the whole operating range, and the datasheet gives the fit to take for each process. It runs the model in Icarus and compares its access time with a one-read run of the whole macro with the extracted column, at the five corners (row model_agreement) and at 0.45 and 0.55 V with 0 and 70 C at tt, ss_cold and ff_hot (row model_crossings). A slip in a block moves its own step, so the planted SAE pull-up fault moves the model's access time at ss_cold from about 139 ns to 331 ns.
 
 `rtl/kunzite_bist.sv` is a March C- self-test controller on the 1.2 V domain. It launches the macro's pins on the falling edge, compares each read two falling edges after its launch, starts with one idle cycle, holds OE low in reset, and runs the six March elements with the backgrounds 0000, 0101 and 0011, since a word-oriented memory hides coupling inside a word from solid backgrounds. Its Icarus bench (`benches/bist.py`) runs it around the model, clean and with 14 faults injected into the model's storage, and its reset test checks every output for X or Z. `flow/run.py` takes it through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate.
 
@@ -112,7 +112,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Op
 | `signoff sim signoff/column.toml pattern --corner ss_cold` | the binding pattern on the drawn column at one corner |
 | `make bist` | the self-test controller around the model in Icarus, clean and with injected faults, and its reset test |
 | `make flow` | the self-test controller through the stock OpenROAD flow, into `build/flow_sim` |
-| `make datasheet` | the model bench at every corner and the model's plots, the currents at every corner, the area estimate and the butterfly, written into `doc/` (about 20 minutes) |
+| `make datasheet` | the model bench at every corner and at its crossings of 0.45 and 0.55 V with 0 and 70 C, the model's plots and tables, the currents at every corner, the area estimate and the butterfly, written into `doc/` (about 25 minutes on eight cores) |
 | `make gmid` | sweeps the gm/ID tables again into `doc/gmid/` and `doc/gmid_idw.png` |
 
 CI (`.ci/run`) installs its system and Python packages and calls `make test`. Its run at commit 9aa63fa took 33 min 46 s on eight cores from a clean clone and 209.7 CPU-minutes, most of it in the five whole-array runs and nine whole-macro access runs (see the CI run-time record). That is within the 60 minutes of wall time but over the 200 CPU-minutes that keep CI within 120 minutes on a two-core machine, which the pending list keeps open.

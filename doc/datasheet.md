@@ -261,11 +261,25 @@ The self-test bench runs the controller in Icarus around the real-number model a
 
 ## Real-number model
 
-A real-number SystemVerilog model of the macro (`model/kunzite_sram.sv`, module `kunzite_sram`) lets you simulate your logic around the macro. It has the macro's pins (CLK, EN, WE, OE, A[5:0], D[3:0], Q[3:0]) and takes VDD and TEMP as reals. It stores 64 words of 4 bits. Its read-stack current follows a subthreshold law, and the bitline swing at SAE and the write margin follow from it. Q goes unknown where the transistors would fail: a swing under three sigma of the sense offset, an access that overruns the low phase, or a precharge that is not back by the next rising edge.
+A real-number SystemVerilog model of the macro (`model/kunzite_sram.sv`, module `kunzite_sram`) lets you simulate your logic around the macro. It has the macro's pins (CLK, EN, WE, OE, A[5:0], D[3:0], Q[3:0]) and takes VDD and TEMP as reals. It stores 64 words of 4 bits. Q goes unknown where the transistors would fail: a swing under three sigma of the sense offset, an access that overruns the low phase, or a precharge that is not back by the next rising edge.
 
-The model builds its access time from the steps of the read, each with its own delay at the fit point and its own slope factor n. A step's delay at another supply and temperature scales as C V / I, with I = exp((V - VT(T)) / (n UT)) (1 - exp(-V / UT)) and VT(T) the read stack's threshold. The falling rail passes half of VDD during the high phase if the develop gets it there before SAE, and otherwise one sense step after SAE. The output latch settles at the later of SAE plus the latch opening and the rail plus the mux and the latch. Q follows one shifter step later. The precharge step counts from the settled latch to the bitlines back at 90% of VDD, and the word-line step sets the develop time. At 1 MHz and at every corner's own supply the rail has passed the mux long before SAE, so the access time is the SAE, latch opening and shifter steps. The sense, mux and latch steps decide it at shorter high phases and at the low end of the shmoo below.
+Take the fit of your die's process, at any supply and temperature of the operating range:
 
-The model bench (`benches/model.py`) fits every step from its own block run, with three copies of the block at VDD - 50 mV, VDD and VDD + 50 mV. Each block is driven through real drivers and loaded with its next stage. A step's delay is the run at VDD, and n is the least-squares slope of its three runs. The output path's figures are the slower of a read of 1 and a read of 0.
+| process | fit |
+|---|---|
+| typical | tt |
+| slow | ss_cold |
+| fast | ff_hot |
+| slow NMOS, fast PMOS | sf_cold |
+| fast NMOS, slow PMOS | fs_hot |
+
+A fit is the `parameters` of that corner's run in `doc/model_fit.json` (`runs.tt.parameters` and so on). Pass them as parameter overrides of `kunzite_sram`. The module's defaults are the tt fit. Each fit comes from block runs on its process at 0.45 and 0.55 V and at 0 and 70 C, with the VDDH and the passives of its corner in the operating conditions above, so a fit is the same whatever the supply and temperature of the run that made it.
+
+Every step of the read, and the read stack, follows its own drive law D = (T / T_FIT)^0.5 ln²(1 + exp((V - VT - TEMPCO (T - T_FIT)) / (2 n UT))), with T in kelvin, its own threshold VT, slope factor n and threshold tempco. Below VT the law is the subthreshold exponential exp((V - VT) / (n UT)), and above it the square law (V - VT)² with the mobility falling as T^-1.5, so a step gets faster with heat below its threshold and slower above it, as the transistors do. A step's delay scales as C V / D from its delay at V_FIT and T_FIT (0.50 V and 27 C), and the read current as D. The write trip point is a plane in supply and temperature.
+
+The falling rail passes half of VDD during the high phase if the develop gets it there before SAE, and otherwise one sense step after SAE. The output latch settles at the later of SAE plus the latch opening and the rail plus the mux and the latch. Q follows one shifter step later. The precharge step counts from the settled latch to the bitlines back at 90% of VDD, and the word-line step sets the develop time. At 1 MHz the rail has passed the mux long before SAE at every supply and temperature of the range, so the access time is the SAE, latch opening and shifter steps. The sense, mux and latch steps decide it at shorter high phases and at the low end of the shmoo below.
+
+The model bench (`benches/model.py`) fits every step from its own block run, with two copies of the block at 0.45 and 0.55 V, each deck run at 0 and 70 C. Each block is driven through real drivers and loaded with its next stage. The four runs of a step set its delay, VT, n and tempco (least squares in log delay), so the law meets the block runs at the four crossings of the range and carries the model between them. The output path's figures are the slower of a read of 1 and a read of 0.
 
 | step | block run | from | to |
 |---|---|---|---|
@@ -278,28 +292,47 @@ The model bench (`benches/model.py`) fits every step from its own block run, wit
 | shifter | the same run | latch output at half VDD | Q at half VDDH |
 | precharge | the output run, the control run and the column run | latch output | DONE, then PRE_B falling, then the bitline back at 90% of VDD |
 
-The bench then runs the model in Icarus and a two-read deck of the whole macro with the extracted column and 10 fF on each Q, and compares the two access times against a limit of 15% (model_agreement row in the results table). The write margin comes from the trip point of one cell at three supplies. The temperature coefficients of the threshold (-0.8 mV/K) and of the write trip point (zero) are assumed, not fitted, because each corner has one temperature only.
+The bench then runs the model in Icarus and a one-read deck of the whole macro with the extracted column and 10 fF on each Q, which reads 1010 over output latches that hold 0101, so that two Q bits rise and two fall. It compares the two access times against a limit of 15% at the five corners (row model_agreement) and at 0.45 and 0.55 V with 0 and 70 C at tt, ss_cold and ff_hot, each with the fit of its process (row model_crossings). The results table gives the rows' worst figures in CI. The write margin comes from the trip point of one cell in the same four runs. The tables below give the steps at each corner's own supply and temperature, and the access time at every crossing of each fit.
+
+<!-- model: start -->
+Generated by `python3 scripts/plot_model.py --collect`, which ran `signoff sim signoff/kunzite.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --out build/model_collect -j 7` on commit b1d7e78, and wrote `doc/model_fit.json`. Each run fits the model of its process from block runs at 0.45 and 0.55 V and 0 and 70 C, and reads the whole macro at its own supply and temperature.
 
 | corner | word line (ns) | SAE (ns) | sense (ns) | mux (ns) | latch (ns) | latch opening (ns) | shifter (ns) | precharge (ns) | model access (ns) | transistor access (ns) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.48 | 11.44 | 1.517 | 5.861 | 3.712 | 3.886 | 2.826 | 27.73 | 18.15 | 19.38 | 6.32 |
-| ss_cold | 107.8 | 83.84 | 60.8 | 98.22 | 37.58 | 39.02 | 17.8 | 212 | 140.7 | 141.6 | 0.63 |
-| ff_hot | 5.464 | 4.302 | 1.334 | 1.485 | 1.287 | 1.477 | 1.108 | 9.939 | 6.887 | 6.979 | 1.31 |
-| sf_cold | 37.9 | 30.33 | 40.12 | 25.05 | 12.53 | 12.34 | 9.524 | 62.24 | 52.19 | 49.85 | 4.70 |
-| fs_hot | 20.13 | 14.89 | 3.12 | 7.871 | 5.014 | 5.31 | 3.737 | 40.84 | 23.94 | 24.57 | 2.57 |
+| tt | 14.73 | 11.7 | 1.563 | 6.023 | 3.747 | 4.013 | 3.117 | 28.45 | 18.83 | 19.29 | 2.41 |
+| ss_cold | 107.9 | 83.78 | 62.87 | 98.63 | 37.49 | 36.97 | 18.36 | 213.2 | 139.1 | 142.5 | 2.38 |
+| ff_hot | 5.475 | 4.319 | 0.4671 | 1.475 | 1.369 | 1.49 | 1.097 | 9.778 | 6.907 | 6.911 | 0.06 |
+| sf_cold | 37.92 | 30.3 | 40.42 | 25.05 | 12.14 | 12.57 | 10.19 | 62.05 | 53.06 | 50.08 | 5.96 |
+| fs_hot | 20.13 | 14.92 | 1.149 | 7.845 | 5.184 | 5.233 | 3.655 | 41.33 | 23.81 | 24.47 | 2.72 |
 
-The figures come from `python3 scripts/plot_model.py --collect`, which runs `signoff sim signoff/kunzite.toml model --corner C` at each corner, on the working tree at commit f4caa38, and are recorded in `doc/model_fit.json`, which the plots below also use. The same script ran the model bench once more at each corner with `--at vdd=V` for the whole-macro points at a second supply (outside CI). sf_cold takes 0.49 V there, since its whole-macro read at 0.50 V stopped with "Timestep too small" 25 ns into the run. The model at the second supply uses the fit of the corner's own supply.
+| fit | VDD (V) | temperature (C) | model access (ns) | transistor access (ns) | error (%) |
+|---|---|---|---|---|---|
+| tt | 0.45 | 0 | 39.95 | 42.47 | 5.94 |
+| tt | 0.55 | 0 | 13.64 | 14.22 | 4.11 |
+| tt | 0.45 | 70 | 22.46 | 23.57 | 4.69 |
+| tt | 0.55 | 70 | 10.63 | 10.94 | 2.85 |
+| ss_cold | 0.45 | 0 | 139.1 | 142.5 | 2.38 |
+| ss_cold | 0.55 | 0 | 31.44 | 32.56 | 3.44 |
+| ss_cold | 0.45 | 70 | 52.18 | 55.08 | 5.27 |
+| ss_cold | 0.55 | 70 | 19.6 | 20.38 | 3.82 |
+| ff_hot | 0.45 | 0 | 17.44 | 18.24 | 4.37 |
+| ff_hot | 0.55 | 0 | 7.9 | 8.089 | 2.35 |
+| ff_hot | 0.45 | 70 | 12.35 | 12.58 | 1.88 |
+| ff_hot | 0.55 | 70 | 6.907 | 6.911 | 0.06 |
+| sf_cold | 0.45 | 0 | 53.06 | 50.08 | 5.96 |
+| sf_cold | 0.55 | 0 | 14.72 | 15.21 | 3.23 |
+| sf_cold | 0.45 | 70 | 26.06 | 26.28 | 0.84 |
+| sf_cold | 0.55 | 70 | 11.22 | 11.55 | 2.91 |
+| fs_hot | 0.45 | 0 | 47.1 | 48.15 | 2.18 |
+| fs_hot | 0.55 | 0 | 15.16 | 15.68 | 3.33 |
+| fs_hot | 0.45 | 70 | 23.81 | 24.47 | 2.72 |
+| fs_hot | 0.55 | 70 | 11.24 | 11.39 | 1.31 |
 
-| corner | VDD (V) | model access (ns) | transistor access (ns) | error (%) |
-|---|---|---|---|---|
-| tt | 0.55 | 11.37 | 12.86 | 11.6 |
-| ss_cold | 0.50 | 48.46 | 59.35 | 18.4 |
-| ff_hot | 0.50 | 8.719 | 9.058 | 3.7 |
-| sf_cold | 0.49 | 26.19 | 28.35 | 7.6 |
-| fs_hot | 0.50 | 14.46 | 16 | 9.6 |
+The largest error of these 25 runs is 5.96% (sf_cold at 0.45 V and 0 C). The largest misfit of a step's law to its own four block runs is 5.09% (the ss_cold fit). The model passes 318 of the 441 points of its shmoo at ss_cold.
+<!-- model: end -->
 
-Away from the fit supply the model is faster than the transistors, by 18% at 0.50 V at ss_cold. The fitted n of each step takes the strong bend of the 0.40 V runs at ss_cold, so the law is steeper than the delays between VDD and VDD + 50 mV. Use the model's access time away from a corner's supply as an estimate only. At ss_cold the model passes 320 of the 441 points of its shmoo (0.40 to 0.60 V, 0.5 to 3 MHz). Below about 0.42 V the rail passes half of VDD only after the falling edge there, and its path through the mux and the latch sets the access time. The model has not been compared with the transistors below 0.45 V at ss_cold.
+The model has not been compared with the transistors below 0.45 V or above 0.55 V, and the plots extend its laws to 0.40 and 0.60 V.
 
-![Access time against VDD at each corner, from the model, with the whole-macro transistor points at two supplies](model_access_vdd.png)
+![Access time against VDD for each process's fit at the temperatures of its runs, with the whole-macro reads](model_access_vdd.png)
 
 ![VDD against clock frequency at ss_cold, from the model](model_shmoo.png)

@@ -12,4 +12,8 @@ Fix: the column deck drives every phase line through the project's own word-line
 
 The first output deck ran its reads 1.5 us apart. At 0.40 V a read of 0 that followed a read of 1 raised DONE 413 ns before the latch output fell. The mux output of the true rail's complement (MXB) was still low from the read of 1, since the nor4 pulls up through four series PMOS, so the completion pull-down saw a latch that agreed with a stale rail as soon as SAE rose.
 
-Fix: the output deck runs its reads 2 us apart, which leaves 650 ns for the mux outputs to recover before the next SAE. At 0.45 V the mux output recovers in about 110 ns, well inside the low phase at 1 MHz. Completion depends on the mux outputs having recovered before the next SAE. This matters wherever the phases shrink, for example at 2 MHz (the architecture's section Read at 2 MHz).
+Fix: the output deck ran its reads 2 us apart, which left 650 ns for the mux outputs to recover before the next SAE. At 0.45 V the mux output recovers in about 110 ns, well inside the low phase at 1 MHz. Completion depends on the mux outputs having recovered before the next SAE. This matters wherever the phases shrink, for example at 2 MHz (the architecture's section Read at 2 MHz).
+
+## Since the fit spans the range
+
+The block runs now sit at 0.45 and 0.55 V and at 0 and 70 C (the note on the model at the crossings), so no copy runs below 0.45 V. The output deck runs its reads 1 us apart, which leaves 350 ns for the mux outputs to recover before the next SAE, and the control deck ends 1 us after the falling edge in place of 4 us.
