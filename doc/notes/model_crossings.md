@@ -33,7 +33,7 @@ The whole-macro read became one read of 1010 over output latches that hold 0101,
 
 1. Three supplies (0.45, 0.50 and 0.55 V) at each temperature and a 10 ns step in the whole-macro read: the row met at the 11 crossings that ran, worst 6.98% (tt, 0.45 V, 0 C), and the read at ss, 0.55 V, 0 C stopped with "Timestep too small". Each run took about 210 s of CPU under a full load.
 2. Two supplies at each temperature and a 5 ns step: the row met at all 12 crossings, worst 5.94% (tt, 0.45 V, 0 C). At ff the column deck's first guess of the develop time gave 130 to 158 mV at SAEW against 90 and 110 mV, because both rails first fall together there, so the sense step read 0.06 to 0.18 ns and its law missed its own runs by 53%. The column deck now runs again with SAEW earlier for a copy whose pair is more than 25% over 20% of VDD apart, moved by the time at which the difference reached 20%. Moving the copies whose swing fell short as well (63 mV at ss, 0.45 V, 0 C) let the rail pass half of VDD before SAEW and stopped the bench, so only the wide copies move.
-3. The model bench at all five corners and their 20 crossings (`python3 scripts/plot_model.py --collect --jobs 7` at commit b1d7e78): every run within 5.96% (sf_cold, 0.45 V, 0 C), and the largest misfit of a step's law to its own runs 5.09% (the ss_cold fit). With the planted SAE pull-up fault at ss_cold the SAE step moved from 83.8 ns to 275.2 ns and the model's access time from 139.1 ns to 330.5 ns.
+3. The model bench at all five corners and their 20 crossings (`python3 scripts/plot_model.py --collect --jobs 7` at commit b1d7e78, and again at commit ba38cc5 with the shorter trip ramp, with the same access figures): every run within 5.96% (sf_cold, 0.45 V, 0 C), and the largest misfit of a step's law to its own runs 5.09% (the ss_cold fit). The 25 runs of the second took 170 s of CPU each on average, seven at a time on eight cores. With the planted SAE pull-up fault at ss_cold the SAE step moved from 83.8 ns to 275.2 ns and the model's access time from 139.1 ns to 330.5 ns.
 
 ## Cost
 
