@@ -1,29 +1,29 @@
 # CI run time
 
-The last CI run, of commit 9aa63fa on 2026-12-23, took 33 min 46 s (2026 s) of wall time for the whole of `.ci/run` on eight cores (18:45 to 19:19), from a clean clone with an empty HOME, and 209.7 CPU-minutes (208.6 min user and 1.1 min system, as `time bash .ci/run` printed them). That is under the 60 minutes of wall time, but over the 200 CPU-minutes that keep CI within its 120 minutes on a two-core machine, so the CPU budget stands open in the pending list. `make test` took 2022 s of it. The macro's run and the drawn column's run ended SIGNOFF PASS, and the planted faults passed 3 of 3 (391 s) and 1 of 1.
+The last CI run, of commit 99b0081 on 2026-12-24, took 39 min 50 s (2390 s) of wall time for the whole of `.ci/run` on eight cores (06:04 to 06:44), from a clean clone with an empty HOME, and 251.6 CPU-minutes (250.1 min user and 1.5 min system, as `time bash .ci/run` printed them). That is under the 60 minutes of wall time, but over the 200 CPU-minutes that keep CI within its 120 minutes on a two-core machine, so the CPU budget stands open in the pending list. `make test` took 2384 s of it. The macro's run and the drawn column's run ended SIGNOFF PASS, and the planted faults passed 3 of 3 (470 s) and 1 of 1.
 
-On a two-core machine the same work implies about 105 minutes (the CPU-minutes over two), and no less than the longest single run, an array run of about 11 minutes, so the two cores stay busy to the end: signoff starts the array runs first, as the specification's rows come first, and the short benches fill in behind them. The estimate assumes the CPU time per run of this eight-core machine under a full load. The array run at tt alone on the otherwise idle machine, right after the CI run, took 564.8 s of analysis and 577.4 s of user CPU (`signoff sim signoff/kunzite.toml array --corner tt -j 1` on commit 9aa63fa), against 636.5 s of analysis in CI, so runs sharing fewer cores take about 11% less CPU here, and two cores would see somewhat less than the figure above.
+On a two-core machine the same work implies about 126 minutes (the CPU-minutes over two), past the 120 minutes after which nothing lands. The model bench took 2630 s of CPU in its 17 runs (155 s each, from its own CPU count), against 1022 s in 5 runs at commit 9aa63fa: the row model_crossings runs it at the twelve crossings of 0.45 and 0.55 V with 0 and 70 C at tt, ss_cold and ff_hot, and every run fits the model of its process from block runs at those four crossings (the note on the model at the crossings). That is about 27 CPU-minutes of the 42 by which this run exceeds the run at 9aa63fa. The benches that did not change took from 5% less (decode, 759 to 720 s) to 16% more (write and snm, 573 to 667 s) than in that run (array 3194 to 3616 s, leakage 1592 to 1715 s), the other 15 CPU-minutes.
 
 | part | runs | wall time of the runs, summed (s) |
 |---|---|---|
-| array bench, five corners (10 cycles, 5 ns step, default trtol) | 5 | 3194 (602 to 664 s of analysis each) |
-| access bench: access time and pin setup at ss_cold (7 cycles), pin hold at ss_cold and ff_hot and four mismatch samples (5 cycles each), two stretch points | 9 | 3085 (268 to 435 s of analysis each) |
-| leakage bench at ff_hot, two macros, mismatch-free and five seeds | 6 | 1592 |
-| pattern bench of the drawn column (its own configuration), five corners and five samples at sf_cold | 10 | 1429 (62 to 89 s of analysis each) |
-| model bench, five corners (its own CPU time) | 5 | 1022 (199 to 210 s each) |
-| decode bench at tt, ss_cold and ff_hot | 3 | 759 |
-| column bench, five corners and 20 samples at ss_cold (2 ns step) | 25 | 624 |
-| sense-amplifier offset, 20 samples (ten trials at a 1 ns step) | 20 | 536 |
-| write and snm benches, 50 samples at five corners each | 500 | 573 |
-| energy bench at tt | 1 | 366 |
-| output, startup and high-sigma benches | 11 | 140 |
-| planted faults (access time at ss_cold, shifter start-up at five corners, self-test logic) | | 391 |
+| array bench, five corners (10 cycles, 5 ns step, default trtol) | 5 | 3616 |
+| access bench: access time and pin setup at ss_cold (7 cycles), pin hold at ss_cold and ff_hot and four mismatch samples (5 cycles each), two stretch points | 9 | 3132 |
+| model bench, five corners and the twelve crossings of tt, ss_cold and ff_hot (block runs at four crossings and a one-read whole-macro run each) | 17 | 2719 (2630 s of its own CPU) |
+| leakage bench at ff_hot, two macros, mismatch-free and five seeds | 6 | 1715 |
+| pattern bench of the drawn column (its own configuration), five corners and five samples at sf_cold | 10 | 1633 |
+| decode bench at tt, ss_cold and ff_hot | 3 | 720 |
+| column bench, five corners and 20 samples at ss_cold (2 ns step) | 25 | 669 |
+| write and snm benches, 50 samples at five corners each | 500 | 667 |
+| sense-amplifier offset, 20 samples (ten trials at a 1 ns step) | 20 | 567 |
+| energy bench at tt | 1 | 411 |
+| output, startup and high-sigma benches | 11 | 158 |
+| planted faults (access time at ss_cold, shifter start-up at five corners, self-test logic) | | 470 |
 
-The wall time of each run is taken from its run folder (deck written to log last written) under eight workers, with the column's configuration on a ninth beside them, so it is above the run's own CPU time. The self-test bench and the flow are command benches whose time is not split here.
+The wall time of each run is taken from its run folder (first file written to last file written) under eight workers, with the column's configuration on a ninth beside them, so it is above the run's own CPU time. The self-test bench and the flow are command benches whose time is not split here.
 
-The run before it, of commit 11c90aa, had the 14-cycle array bench, the access sequence ending 500 ns after its last sample, the offset bench at a 0.5 ns step and the column bench at 1 ns. It took 35 min 17 s and 218.0 CPU-minutes (217.0 user and 1.1 system), with SIGNOFF PASS for both configurations and the faults 3 of 3. Its array runs took 750 to 809 s of analysis.
+The run before it, of commit 9aa63fa, had the model bench at the five corners only, each run fitting its corner at its own supply and temperature and reading the whole macro twice after an idle cycle. It took 33 min 46 s and 209.7 CPU-minutes (208.6 user and 1.1 system), with SIGNOFF PASS for both configurations and the faults 3 of 3.
 
-The CPU time of the same bench moves from run to run on this machine by more than the last cuts saved. Benches that did not change between the runs at 11c90aa and 9aa63fa took 9 to 28% longer in the second (leakage 1459 to 1592 s, decode 623 to 759 s, energy 317 to 366 s, write and snm 468 to 573 s), and the run at 9c2207d before them read 1168 s, 454 s and 270 s for the same three. Those three benches took 1.36 to 1.67 times as long as in the run at 9c2207d. The CPU-minutes of one CI run are therefore a noisy measure of a change, and the budget needs a margin of its own.
+The CPU time of the same bench moves from run to run on this machine by more than most cuts save. Benches that did not change between the runs at 11c90aa and 9aa63fa took 9 to 28% longer in the second (leakage 1459 to 1592 s, decode 623 to 759 s, energy 317 to 366 s, write and snm 468 to 573 s), and the run at 9c2207d before them read 1168 s, 454 s and 270 s for the same three. The CPU-minutes of one CI run are therefore a noisy measure of a change, and the budget needs a margin of its own.
 
 ## Where the CPU goes
 
@@ -48,5 +48,6 @@ Copies of the array and access decks of the CI run at commit f17df41, run outsid
 | 9c2207d | 34 min 57 s (2097 s), 226 CPU-minutes | array bench on 21 cycles with the one-hot words on rows 6 and 9 and a 5 ns step; datasheet currents regenerated |
 | 11c90aa | 35 min 17 s (2117 s), 218.0 CPU-minutes | array bench on 14 cycles, access sequence of 7 cycles with the pin-hold and mismatch rows on its first five, offset bisection in ten trials, model composed of block runs, floating-bitline write row on the pattern bench |
 | 9aa63fa | 33 min 46 s (2026 s), 209.7 CPU-minutes | array bench on 10 cycles, whole-macro runs ending 50 ns after their last sample, offset bench at a 1 ns step, column bench at a 2 ns step |
+| 99b0081 | 39 min 50 s (2390 s), 251.6 CPU-minutes | row model_crossings with the model bench at the twelve crossings of tt, ss_cold and ff_hot; every model-bench run fits its process from block runs at 0.45 and 0.55 V and 0 and 70 C and reads the whole macro once |
 
 The array bench's step settings and the whole cold runs that qualified them are in the note on the cold array runs and the note on pin setup and hold.

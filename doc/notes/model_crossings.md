@@ -37,4 +37,4 @@ The whole-macro read became one read of 1010 over output latches that hold 0101,
 
 ## Cost
 
-A run of the model bench takes about 165 to 180 s of CPU under a full load, against about 205 s for the run with three supplies at one temperature and the two-read deck. CI runs it 17 times in place of 5, at the five corners and at the 12 crossings (two of which repeat ss_cold and ff_hot), so the bench takes about 2,900 s of CPU in place of about 1,020 s. The whole-macro time is about the same (17.9 us in place of 17.5 us), and the rest is the block runs of every fit, which no run can share.
+A run of the model bench takes about 155 to 180 s of CPU under a full load, against about 205 s for the run with three supplies at one temperature and the two-read deck. CI runs it 17 times in place of 5, at the five corners and at the 12 crossings, two of which repeat ss_cold and ff_hot. The whole-macro time is about the same (17.9 us in place of 17.5 us), and the rest is the block runs of every fit, which no run can share. In the CI run at commit 99b0081 the 17 runs took 2630 s of CPU (155 s each) against 1022 s for the 5 runs at commit 9aa63fa, and CI took 251.6 CPU-minutes in all, against 209.7 (the CI run-time record).
