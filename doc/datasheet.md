@@ -280,7 +280,7 @@ Every step of the read, and the read stack, follows its own drive law D = (T / T
 
 The falling rail passes half of VDD during the high phase if the develop gets it there before SAE, and otherwise one sense step after SAE. The output latch settles at the later of SAE plus the latch opening and the rail plus the mux and the latch. Q follows one shifter step later. The precharge step counts from the settled latch to the bitlines back at 90% of VDD, and the word-line step sets the develop time. At 1 MHz the rail has passed the mux long before SAE at every supply and temperature of the range, so the access time is the SAE, latch opening and shifter steps. The sense, mux and latch steps decide it at shorter high phases and at the low end of the shmoo below.
 
-The model bench (`benches/model.py`) fits every step from its own block run, with two copies of the block at 0.45 and 0.55 V, each deck run at 0 and 70 C. Each block is driven through real drivers and loaded with its next stage. The four runs of a step set its delay, VT, n and tempco (least squares in log delay), so the law meets the block runs at the four crossings of the range and carries the model between them. The output path's figures are the slower of a read of 1 and a read of 0.
+The model bench (`benches/model.py`) fits every step from its own block run, with two copies of the block at 0.45 and 0.55 V, each deck run at 0 and 70 C. Each block is driven through real drivers and loaded with its next stage. The four runs of a step set its delay, VT, n and tempco (least squares in log delay), so the law meets the block runs at the four crossings of the range, within the misfit given below, and carries the model between them. The output path's figures are the slower of a read of 1 and a read of 0.
 
 | step | block run | from | to |
 |---|---|---|---|

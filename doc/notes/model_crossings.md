@@ -25,7 +25,7 @@ Every step scaled as C V / I with I = exp((V - VT(T)) / (n UT)), fitted at one s
 
 ## Fix
 
-Each step and the read stack follow a drive law that runs from the subthreshold exponential into the square law, D = (T / T_FIT)^0.5 ln²(1 + exp((V - VT - TEMPCO (T - T_FIT)) / (2 n UT))), with their own VT, n and threshold tempco. The write trip point is a plane in supply and temperature. The model bench fits every law of a process from block runs at 0.45 and 0.55 V and at 0 and 70 C, two copies of each block a deck and each deck run at both temperatures, so one fit serves the process over the whole range, and the datasheet names the fit to take for each process. The four runs of a step fix its four parameters, so the law meets them at the crossings and carries the model between them.
+Each step and the read stack follow a drive law that runs from the subthreshold exponential into the square law, D = (T / T_FIT)^0.5 ln²(1 + exp((V - VT - TEMPCO (T - T_FIT)) / (2 n UT))), with their own VT, n and threshold tempco. The write trip point is a plane in supply and temperature. The model bench fits every law of a process from block runs at 0.45 and 0.55 V and at 0 and 70 C, two copies of each block a deck and each deck run at both temperatures, so one fit serves the process over the whole range, and the datasheet names the fit to take for each process. The four runs of a step fix its four parameters, so the law meets them at the crossings and carries the model between them. Where the four runs do not take the law's shape (the latch and shifter steps of the ss_cold and sf_cold fits, the shifter of ff_hot), a parameter stops at its bound (n at 0.7 or VT at 1.5 V) and the law misses its own runs by up to 5.09%.
 
 The whole-macro read became one read of 1010 over output latches that hold 0101, from the state an idle cycle leaves, 1.05 us long in place of an idle cycle and two reads in 3.5 us. At tt, ss_cold, ff_hot and the four tt crossings its access time stayed within 1.5% of the two-read deck's. It takes a 5 ns step (the note on the model bench's whole-macro read).
 
