@@ -27,6 +27,8 @@ Every step scaled as C V / I with I = exp((V - VT(T)) / (n UT)), fitted at one s
 
 Each step and the read stack follow a drive law that runs from the subthreshold exponential into the square law, D = (T / T_FIT)^0.5 ln²(1 + exp((V - VT - TEMPCO (T - T_FIT)) / (2 n UT))), with their own VT, n and threshold tempco. The write trip point is a plane in supply and temperature. The model bench fits every law of a process from block runs at 0.45 and 0.55 V and at 0 and 70 C, two copies of each block a deck and each deck run at both temperatures, so one fit serves the process over the whole range, and the datasheet names the fit to take for each process. The four runs of a step fix its four parameters, so the law meets them at the crossings and carries the model between them. Where the four runs do not take the law's shape (the latch and shifter steps of the ss_cold and sf_cold fits, the shifter of ff_hot), a parameter stops at its bound (n at 0.7 or VT at 1.5 V) and the law misses its own runs by up to 5.09%.
 
+The block decks set their own temperature after the run's header, so a fit does not depend on the run that makes it: the five runs of each of tt, ss_cold and ff_hot in the collect below gave the same parameters to the last digit, with headers at 0, 27 and 70 C and at 0.45, 0.50 and 0.55 V. The output deck now runs its reads 1 us apart with SAE 300 ns after the rail in the reads where the rail comes first, in place of 700 ns. At ss, 0.45 V, 0 C the latch opening then read 36.97 ns against 39.02 ns, the other output steps within 3%. In the whole-macro read there SAE rises 326 ns after the rail passes half of VDD, so the shorter wait is the closer one.
+
 The whole-macro read became one read of 1010 over output latches that hold 0101, from the state an idle cycle leaves, 1.05 us long in place of an idle cycle and two reads in 3.5 us. At tt, ss_cold, ff_hot and the four tt crossings its access time stayed within 1.5% of the two-read deck's. It takes a 5 ns step (the note on the model bench's whole-macro read).
 
 ## Runs
